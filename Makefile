@@ -3,6 +3,8 @@ BENCH ?= switching
 CORNER ?= typical
 VENV ?= build/venv
 PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
 
 .PHONY: setup test typical sim signoff prbs nodesets plots clean
 
@@ -26,11 +28,14 @@ signoff:
 prbs:
 	$(PYTHON) -m rovref.prbs > benches/prbs9.inc
 
-# Operating-point hints of the parked benches, from the settled end of startup at each corner
+# Operating-point hints of the parked benches, from the settled end of startup at each corner and
+# crossing. The crossings keep the order of their hint parameter in sweeps/crossings.toml.
+HINT_CORNERS = typical slow_cold fast_hot ss_cold_high ss_hot_low ff_cold_low ff_hot_low sf fs ss_passives_low ff_passives_high
+HINT_RAWS = $(foreach corner,$(HINT_CORNERS),$(corner)=build/nodesets/spec/startup/$(corner)/startup.raw)
 nodesets:
-	signoff sim $(CONFIG) startup --corner typical,slow_cold,fast_hot --out build/nodesets
-	$(PYTHON) -m rovref.nodeset $(foreach corner,typical slow_cold fast_hot,$(corner)=build/nodesets/spec/startup/$(corner)/startup.raw) > benches/nodeset_top.inc
-	$(PYTHON) -m rovref.nodeset --prefix "" $(foreach corner,typical slow_cold fast_hot,$(corner)=build/nodesets/spec/startup/$(corner)/startup.raw) > benches/nodeset_loop.inc
+	signoff sim sweeps/crossings.toml startup --corner $(subst $(space),$(comma),$(HINT_CORNERS)) --out build/nodesets
+	$(PYTHON) -m rovref.nodeset $(HINT_RAWS) > benches/nodeset_top.inc
+	$(PYTHON) -m rovref.nodeset --prefix "" $(HINT_RAWS) > benches/nodeset_loop.inc
 
 # Datasheet curves from a sign-off run's folders (needs matplotlib)
 plots:

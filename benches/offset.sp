@@ -16,6 +16,7 @@ Ren en_src en 1k
 
 Xdut vdd 0 vdig en vbg vref clk bit vg rovref
 * OPERATING-POINT HINTS
+.param hint=0
 .include $ROOT/benches/nodeset_top.inc
 .nodeset v(vref)=1.2
 

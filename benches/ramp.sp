@@ -2,7 +2,7 @@ Rovref supply ramp: vdd rises from 0 in 100 us with en high and the DAC parked w
 .include $ROOT/cells/rovref_core.spice
 .include $ROOT/cells/rovref.spice
 
-Vdd vdd 0 PWL(0 0 100u {vdd} 130u {vdd})
+Vdd vdd 0 PWL(0 0 {ramp_us*1u} {vdd} {ramp_us*1u+30u} {vdd})
 Vdig vdig 0 {vdig}
 Vbg_src vbg_src 0 1.2
 Rbg vbg_src vbg 10k
@@ -18,10 +18,13 @@ Ren en_src en 1k
 
 Xdut vdd 0 vdig en vbg vref clk bit vg rovref
 
+.param ramp_us=100
+.csparam ramp_us={ramp_us}
 .option reltol=1e-4 method=gear
 .control
 set num_threads=1
-tran 10n 130u 0 50n
+let tstop = ramp_us*1e-6 + 30e-6
+tran 10n $&tstop 0 50n
 write ramp.raw
 .endc
 .end

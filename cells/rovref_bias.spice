@@ -1,4 +1,4 @@
-.subckt rovref_bias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p
+.subckt rovref_bias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p preb
 
 * ENABLE INPUT
 XNen1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -19,7 +19,11 @@ Xw_pb pb vss cparasitic c=40f
 * START-UP
 * The injector gate lives on vdig, so no hv gate sees more than vdig in any
 * state. It sinks a limited current from pb, which the diode XP3 clamps.
-XPst st enb vdig vdig sg13_lv_pmos w=0.15u l=20u
+* The long pull-up's gate sits at vss and its channel stays formed, and a small
+* switch below it connects it. Gated by enb, forming its 3 um2 channel drew charge
+* from st and kicked it to -0.45 V at every rising en.
+XPst stp vss vdig vdig sg13_lv_pmos w=0.15u l=20u
+XPsw st enb stp vdig sg13_lv_pmos w=0.15u l=0.13u
 XNst st enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XNsense st nb vss vss sg13_hv_nmos w=4u l=4u       ; matches XN1, so it overpowers XPst at every corner
 XNinj pb st vss vss sg13_hv_nmos w=1u l=4u
@@ -66,6 +70,14 @@ XNpd pd on vss vss sg13_lv_nmos w=2u l=0.13u
 XPpd pd on vdig vdig sg13_lv_pmos w=4u l=0.13u
 Xw_pd pd vss cparasitic c=50f
 
+* PRECHARGE REQUEST
+XNpq1 preq enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNpq2 preq rel vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPpq1 preq rel pqm vdig sg13_lv_pmos w=1u l=0.13u
+XPpq2 pqm enb vdig vdig sg13_lv_pmos w=1u l=0.13u
+XNprb preb preq vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPprb preb preq vdig vdig sg13_lv_pmos w=1u l=0.13u
+
 * SHIFTER FLOOR
 * Four diodes below vdd give the clamp gates a floor that falls to vss at low
 * supply and keeps pd_p inside max(0, vdd - 2.8 V) to vdd - 1.6 V at 3.6 V.
@@ -83,6 +95,8 @@ XPca pd_p floor dna pd_p sg13_hv_pmos w=2u l=0.4u
 XPcb shb floor dnb shb sg13_hv_pmos w=2u l=0.4u
 XNla dna pd vss vss sg13_hv_nmos w=4u l=0.45u
 XNlb dnb on vss vss sg13_hv_nmos w=4u l=0.45u
+XCdna dna vss cap_cmim w=5u l=5u                    ; 37 fF, holds the floating pull-down drain when its gate falls
+XCdnb dnb vss cap_cmim w=5u l=5u
 Xw_pdp pd_p vss cparasitic c=50f
 
 * LOW-SIDE KEEPERS

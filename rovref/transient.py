@@ -1,4 +1,4 @@
-"""Start-up and supply-ramp figures from a bench's raw file: settling, peak and hv gate stress."""
+"""Start-up and supply-ramp figures from a bench's raw file: settling, peak and device stress."""
 
 import argparse
 import os
@@ -8,9 +8,10 @@ import numpy as np
 
 from rovref import netlist, rawfile
 
-TOP_PORTS = ("vdd", "0", "vdig", "en", "vbg", "vref", "clk", "bit", "vg")
 DAC_TOLERANCE = 0.05
 SETTLE_BAND = 0.01
+DRAIN, GATE, SOURCE, BULK = range(4)
+STRESS = (("vgs", GATE, SOURCE), ("vgd", GATE, DRAIN), ("vds", DRAIN, SOURCE))
 
 
 class FigureError(Exception):
@@ -38,15 +39,58 @@ def settle_time(time, signal, start, final, band=SETTLE_BAND):
     return time[last + 1] - start
 
 
-def gate_stress(vectors, devices, terminal="source"):
-    """Largest gate-source (or gate-drain) voltage magnitude over every device, and the device."""
-    worst, name = 0.0, None
-    for path, _, (drain, gate, source, bulk) in devices:
-        other = source if terminal == "source" else drain
-        stress = float(np.max(np.abs(rawfile.voltage(vectors, gate) - rawfile.voltage(vectors, other))))
+def voltage_stress(vectors, devices, plus, minus):
+    """Largest voltage magnitude between two terminals over every device and the run, and the device."""
+    worst, name = -1.0, None
+    for path, _, terminals in devices:
+        difference = rawfile.voltage(vectors, terminals[plus]) - rawfile.voltage(vectors, terminals[minus])
+        stress = float(np.max(np.abs(difference)))
         if stress > worst:
             worst, name = stress, path
+    if name is None:
+        raise FigureError("no device to measure")
     return worst, name
+
+
+def junction_forward(vectors, devices):
+    """Largest forward voltage of any drain or source junction over the run, signed, and the device."""
+    worst, name = -np.inf, None
+    for path, kind, terminals in devices:
+        bulk = rawfile.voltage(vectors, terminals[BULK])
+        for terminal in (terminals[DRAIN], terminals[SOURCE]):
+            difference = rawfile.voltage(vectors, terminal) - bulk
+            forward = float(np.max(difference if kind in netlist.PMOS else -difference))
+            if forward > worst:
+                worst, name = forward, path
+    if name is None:
+        raise FigureError("no device to measure")
+
+    # Adding zero turns -0.0, which would print as -0, into 0.0
+    return worst + 0.0, name
+
+
+def stress_figures(vectors, devices):
+    """Stress figures of the hv and lv devices, and the worst device of each."""
+    figures, worst = {}, {}
+    groups = {"hv": [], "lv": []}
+    for member in devices:
+        groups["hv" if member[1] in netlist.HV_MOS else "lv"].append(member)
+
+    for group, members in groups.items():
+        if not members:
+            raise FigureError(f"no {group} device found below xdut")
+        for pair, plus, minus in STRESS:
+            value, device = voltage_stress(vectors, members, plus, minus)
+            figures[f"{group}_{pair}_max_v"], worst[f"{group}_{pair}"] = value, device
+
+    # The sign-off tool fails a lone maximum that is met only by a negative figure, so the
+    # bounded figure stops at zero and the signed one is printed beside it.
+    signed, worst["junction_fwd"] = junction_forward(vectors, devices)
+    figures["junction_fwd_max_v"] = signed if signed > 0 else 0.0
+    figures["junction_fwd_signed_v"] = signed
+    figures["hv_devices"] = len(groups["hv"])
+    figures["lv_devices"] = len(groups["lv"])
+    return figures, worst
 
 
 def dac_current(vectors, parked_bit, vg=0.6):
@@ -85,33 +129,33 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("startup", "ramp"))
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--deck", help="deck that was simulated (default: run.sp in $SIGNOFF_DIR)")
     parser.add_argument("--parked", type=int, choices=(0, 1), required=True, help="bit the bench parks")
     parser.add_argument("--hold", type=float, default=0.5e-6, help="final stretch that gives the final value, s")
-    parser.add_argument("--root", default=".", help="project root, for cells/")
     args = parser.parse_args(argv)
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.raw")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = args.raw or os.path.join(folder, f"{args.bench}.raw")
+    deck = args.deck or os.path.join(folder, "run.sp")
     try:
+        subcircuits, top = netlist.read_deck(deck)
+        nodes, cell = netlist.top_instance(top, "xdut")
+        devices = netlist.devices(subcircuits, cell, "xdut", nodes)
+        if not devices:
+            raise FigureError("no MOS device found below xdut")
         vectors = rawfile.read(path)
-        subcircuits = netlist.read_subcircuits(netlist.cell_files(args.root))
-        hv = netlist.devices(subcircuits, "rovref", "xdut", list(TOP_PORTS))
-        if not hv:
-            raise FigureError("no hv device found below xdut")
         dac = dac_current(vectors, args.parked)
         figures = startup(vectors, args.hold) if args.bench == "startup" else ramp(vectors, args.hold)
-        stress, device = gate_stress(vectors, hv)
-        drain_stress, drain_device = gate_stress(vectors, hv, terminal="drain")
+        stress, worst = stress_figures(vectors, devices)
     except (FigureError, rawfile.RawError, netlist.NetlistError, KeyError) as error:
         print(f"transient: {error}", file=sys.stderr)
         return 1
     figures["vref_peak_v"] = float(np.max(rawfile.voltage(vectors, "vref")))
-    figures["hv_vgs_max_v"] = stress
-    figures["hv_vgd_max_v"] = drain_stress
-    figures["hv_devices"] = len(hv)
+    figures.update(stress)
     figures["dac_ua"] = dac
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"hv_vgs_worst_device: {device}")
-    print(f"hv_vgd_worst_device: {drain_device}")
+    for name, device in worst.items():
+        print(f"{name}_worst_device: {device}")
     return 0
 
 

@@ -30,9 +30,26 @@ def raws(tmp_path, vectors):
 def test_each_corner_gets_its_own_hints(tmp_path, capsys):
     assert nodeset.main(raws(tmp_path, {"time": np.array([0.0, 1.0])})) == 0
     lines = capsys.readouterr().out.splitlines()
-    body = lines[lines.index(".if (vdd < 2.75)"):]
-    assert body == [".if (vdd < 2.75)", ".nodeset v(xdut.pd)=0.5000", ".elseif (vdd > 3.3)",
+    body = lines[lines.index(".if (vdig < 1.14)"):]
+    assert body == [".if (vdig < 1.14)", ".nodeset v(xdut.pd)=0.5000", ".elseif (vdig > 1.26)",
                     ".nodeset v(xdut.pd)=0.7500", ".else", ".nodeset v(xdut.pd)=0.2500", ".endif"]
+
+
+def test_crossings_are_chosen_by_hint_in_order(tmp_path, capsys):
+    paths = raws(tmp_path, {"time": np.array([0.0, 1.0])})
+    for name, level in (("ss_cold_high", 0.1), ("ff_hot_low", 0.9)):
+        write_raw(tmp_path / f"{name}.raw", {"time": np.array([0.0, 1.0]), "v(xdut.pd)": np.array([1.2, level])})
+        paths.append(f"{name}={tmp_path / (name + '.raw')}")
+    assert nodeset.main(paths) == 0
+    lines = capsys.readouterr().out.splitlines()
+    body = lines[lines.index(".if (hint == 1)"):]
+    assert body[:6] == [".if (hint == 1)", ".nodeset v(xdut.pd)=0.1000", ".elseif (hint == 2)",
+                        ".nodeset v(xdut.pd)=0.9000", ".elseif (vdig < 1.14)", ".nodeset v(xdut.pd)=0.5000"]
+
+
+def test_signoff_corners_must_come_first(tmp_path):
+    paths = raws(tmp_path, {"time": np.array([0.0, 1.0])})
+    assert nodeset.main([paths[1], paths[0], paths[2]]) == 1
 
 
 def test_missing_corner_fails(tmp_path):

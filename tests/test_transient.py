@@ -42,7 +42,7 @@ def test_never_settles():
         transient.settle_time(time, 1.0 + 0.0 * time, 1e-6, 1.2)
 
 
-# GATE STRESS
+# DEVICE STRESS
 
 @pytest.mark.parametrize("low,high", [(3.0, 3.4), (3.4, 3.0)])
 def test_gate_stress_picks_the_worst(low, high):
@@ -50,7 +50,7 @@ def test_gate_stress_picks_the_worst(low, high):
     vectors = {"time": time, "g1": np.full(11, low), "g2": np.zeros(11), "s2": np.full(11, high)}
     devices = [("x.m1", "sg13_hv_nmos", ["d", "g1", "0", "0"]),
                ("x.m2", "sg13_hv_pmos", ["d", "g2", "s2", "s2"])]
-    worst, name = transient.gate_stress(vectors, devices)
+    worst, name = transient.voltage_stress(vectors, devices, transient.GATE, transient.SOURCE)
     assert worst == pytest.approx(max(low, high))
     assert name == ("x.m2" if high > low else "x.m1")
 
@@ -61,31 +61,161 @@ def test_gate_drain_stress_picks_the_worst(drain_one, drain_two):
     vectors = {"time": time, "g": np.zeros(11), "d1": np.full(11, drain_one), "d2": np.full(11, drain_two)}
     devices = [("x.m1", "sg13_hv_nmos", ["d1", "g", "0", "0"]),
                ("x.m2", "sg13_hv_nmos", ["d2", "g", "0", "0"])]
-    assert transient.gate_stress(vectors, devices) == (0.0, None)
-    worst, name = transient.gate_stress(vectors, devices, terminal="drain")
+    assert transient.voltage_stress(vectors, devices, transient.GATE, transient.SOURCE) == (0.0, "x.m1")
+    worst, name = transient.voltage_stress(vectors, devices, transient.GATE, transient.DRAIN)
     assert worst == pytest.approx(3.6)
     assert name == ("x.m1" if drain_one > drain_two else "x.m2")
+
+
+def test_stress_takes_the_largest_over_time():
+    time = np.linspace(0, 1e-6, 101)
+    gate = np.where((time > 0.4e-6) & (time < 0.5e-6), -3.5, 1.0)
+    vectors = {"time": time, "g": gate, "d": np.full(101, 2.0)}
+    devices = [("x.m1", "sg13_hv_nmos", ["d", "g", "0", "0"])]
+    assert transient.voltage_stress(vectors, devices, transient.GATE, transient.SOURCE)[0] == pytest.approx(3.5)
+    assert transient.voltage_stress(vectors, devices, transient.GATE, transient.DRAIN)[0] == pytest.approx(5.5)
+    assert transient.voltage_stress(vectors, devices, transient.DRAIN, transient.SOURCE)[0] == pytest.approx(2.0)
 
 
 def test_missing_gate_node_fails():
     vectors = {"time": np.zeros(2)}
     with pytest.raises(rawfile.RawError):
-        transient.gate_stress(vectors, [("x.m1", "sg13_hv_nmos", ["d", "g", "0", "0"])])
+        transient.voltage_stress(vectors, [("x.m1", "sg13_hv_nmos", ["d", "g", "0", "0"])],
+                                 transient.GATE, transient.SOURCE)
 
 
-# NETLIST
-
-def test_flatten_finds_hv_devices_only():
-    cells = netlist.read_subcircuits(["tests/cases/cells/top.spice", "tests/cases/cells/leaf.spice"])
-    found = netlist.devices(cells, "rovref", "xdut", list(transient.TOP_PORTS))
-    assert found == [("xdut.xleaf.xmup", "sg13_hv_pmos", ["vref", "en", "vdd", "vdd"]),
-                     ("xdut.xmtop", "sg13_hv_nmos", ["vref", "en", "0", "0"])]
+def test_no_device_fails():
+    with pytest.raises(transient.FigureError):
+        transient.voltage_stress({"time": np.zeros(2)}, [], transient.GATE, transient.SOURCE)
+    with pytest.raises(transient.FigureError):
+        transient.junction_forward({"time": np.zeros(2)}, [])
 
 
-def test_wrong_port_count_fails():
-    cells = netlist.read_subcircuits(["tests/cases/cells/top.spice", "tests/cases/cells/leaf.spice"])
-    with pytest.raises(netlist.NetlistError):
-        netlist.devices(cells, "rovref", "xdut", ["vdd", "0"])
+# JUNCTIONS
+
+@pytest.mark.parametrize("kind,drain,source,bulk,forward", [
+    ("sg13_hv_nmos", 1.0, -0.4, 0.0, 0.4),
+    ("sg13_lv_nmos", -0.3, 0.5, 0.0, 0.3),
+    ("sg13_hv_pmos", 3.5, 3.0, 3.3, 0.2),
+    ("sg13_lv_pmos", 0.5, 1.45, 1.2, 0.25),
+    ("sg13_hv_nmos", 1.0, 0.5, 0.0, -0.5),
+    ("sg13_hv_pmos", 1.0, 3.0, 3.3, -0.3),
+])
+def test_junction_forward_known_answers(kind, drain, source, bulk, forward):
+    vectors = {"d": np.full(3, drain), "s": np.full(3, source), "b": np.full(3, bulk)}
+    signed, name = transient.junction_forward(vectors, [("x.m1", kind, ["d", "g", "s", "b"])])
+    assert signed == pytest.approx(forward)
+    assert name == "x.m1"
+
+
+def test_reverse_junctions_print_zero_and_signed():
+    vectors = {"d": np.full(3, 1.0), "g": np.full(3, 0.5), "s": np.full(3, 0.3), "n": np.full(3, 3.0)}
+    devices = [("x.m1", "sg13_hv_nmos", ["d", "g", "s", "0"]),
+               ("x.m2", "sg13_lv_pmos", ["d", "g", "s", "n"])]
+    figures, worst = transient.stress_figures(vectors, devices)
+    assert figures["junction_fwd_signed_v"] == pytest.approx(-0.3)
+    assert figures["junction_fwd_max_v"] == 0.0
+    assert worst["junction_fwd"] == "x.m1"
+
+
+def test_one_class_missing_fails():
+    vectors = {"d": np.full(3, 1.0), "g": np.full(3, 0.5)}
+    with pytest.raises(transient.FigureError):
+        transient.stress_figures(vectors, [("x.m1", "sg13_hv_nmos", ["d", "g", "0", "0"])])
+    with pytest.raises(transient.FigureError):
+        transient.stress_figures(vectors, [("x.m1", "sg13_lv_pmos", ["d", "g", "0", "0"])])
+
+
+# STRESS DECK
+
+STRESS_DECK = "tests/cases/stress/run.sp"
+NETS = {"vdd": 3.3, "in": 3.0, "vdig": 1.2, "out": 0.2, "xdut.mid": 0.8, "xdut.xcore.xota_d2": 2.0,
+        "xdut.xcore.xota_s": 0.5, "xdut.xbuf.xup.src": 1.1}
+STRESS_ANSWERS = {
+    "hv_vgs": (2.5, "xdut.xcore.x0"),
+    "hv_vgd": (1.2, "xdut.xcore.xm1"),
+    "hv_vds": (2.5, "xdut.xcore.xm1"),
+    "lv_vgs": (1.2, "xdut.xbuf.xmn"),
+    "lv_vgd": (1.0, "xdut.xbuf.xmn"),
+    "lv_vds": (0.9, "xdut.xbuf.xup.xmp"),
+    "junction_fwd": (0.0, "xdut.xcore.xm1"),
+}
+
+
+def stress_devices():
+    subcircuits, top = netlist.read_deck(STRESS_DECK)
+    nodes, cell = netlist.top_instance(top, "xdut")
+    return netlist.devices(subcircuits, cell, "xdut", nodes)
+
+
+def stress_vectors(points=101):
+    vectors = {"time": np.linspace(0, 1e-6, points)}
+    vectors.update({f"v({net})": np.full(points, value) for net, value in NETS.items()})
+    return vectors
+
+
+def test_stress_deck_known_answers():
+    figures, worst = transient.stress_figures(stress_vectors(), stress_devices())
+    for name, (value, device) in STRESS_ANSWERS.items():
+        figure = "junction_fwd_max_v" if name == "junction_fwd" else f"{name}_max_v"
+        assert figures[figure] == pytest.approx(value, abs=1e-12), name
+        assert worst[name] == device, name
+    assert figures["junction_fwd_signed_v"] == 0.0
+    assert (figures["hv_devices"], figures["lv_devices"]) == (2, 2)
+
+
+@pytest.mark.parametrize("lift,dip", [(0.2, 0.0), (0.0, 0.4), (0.2, 0.4), (0.4, 0.2)])
+def test_stress_deck_forward_junctions(lift, dip):
+    vectors = stress_vectors()
+    vectors["v(out)"][30:33] = 1.2 + lift
+    vectors["v(xdut.xcore.xota_s)"][70:72] = -dip
+    figures, worst = transient.stress_figures(vectors, stress_devices())
+    assert figures["junction_fwd_max_v"] == pytest.approx(max(lift, dip))
+    assert figures["junction_fwd_signed_v"] == pytest.approx(max(lift, dip))
+    assert worst["junction_fwd"] == ("xdut.xbuf.xup.xmp" if lift > dip else "xdut.xcore.x0")
+
+
+def test_stress_deck_missing_node_fails():
+    vectors = stress_vectors()
+    del vectors["v(xdut.xbuf.xup.src)"]
+    with pytest.raises(rawfile.RawError):
+        transient.stress_figures(vectors, stress_devices())
+
+
+def ramp_raw(path, drop=None):
+    vectors = stress_vectors()
+    vectors.update({"v(vref)": np.full(101, 1.2), "v(vbg_src)": np.full(101, 1.2),
+                    "v(xdut.xdac.sw)": np.zeros(101), "i(vvg)": np.full(101, -10e-6)})
+    if drop:
+        del vectors[drop]
+    write_raw(path, vectors)
+
+
+def test_main_prints_figures_and_devices(tmp_path, capsys):
+    ramp_raw(tmp_path / "ramp.raw")
+    assert transient.main(["ramp", "--parked", "0", "--raw", str(tmp_path / "ramp.raw"),
+                           "--deck", STRESS_DECK]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split()[0] for line in lines]
+    assert names[:3] == ["vref_error_pct", "vref_final_v", "vref_peak_v"]
+    assert names[-8] == "dac_ua"
+    assert "hv_vgs_max_v = 2.5" in lines
+    assert "lv_vds_max_v = 0.9" in lines
+    assert "junction_fwd_max_v = 0" in lines
+    assert "junction_fwd_signed_v = 0" in lines
+    assert "lv_devices = 2" in lines
+    for name, (_, device) in STRESS_ANSWERS.items():
+        assert f"{name}_worst_device: {device}" in lines
+
+
+@pytest.mark.parametrize("drop,deck", [("v(xdut.xcore.xota_d2)", STRESS_DECK),
+                                       (None, "tests/cases/stress/none.sp")])
+def test_main_fails_on_missing_input(tmp_path, capsys, drop, deck):
+    ramp_raw(tmp_path / "ramp.raw", drop)
+    assert transient.main(["ramp", "--parked", "0", "--raw", str(tmp_path / "ramp.raw"), "--deck", deck]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1
 
 
 # RAW FILES
