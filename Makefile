@@ -3,10 +3,12 @@ BENCH ?= switching
 CORNER ?= typical
 VENV ?= build/venv
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 comma := ,
 space := $(subst ,, )
 
-.PHONY: setup test typical sim signoff prbs nodesets plots clean
+.PHONY: setup test typical sim signoff layout crossings prbs nodesets plots clean
 
 setup:
 	$(PYTHON) -m venv $(VENV)
@@ -19,6 +21,13 @@ test:
 typical:
 	signoff sim $(CONFIG) switching --corner typical
 
+# Core layout: Magic draws it from the kit's generators, then the rppd bodies get the
+# EXTBlock and pSD marking that Magic leaves out
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rovref_core.tcl < /dev/null > magic.log 2>&1
+	$(KLAYOUT_PYTHON) layout/mark_rppd.py build/layout/rovref_core_magic.gds build/layout/rovref_core.gds
+
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -28,12 +37,24 @@ signoff:
 prbs:
 	$(PYTHON) -m rovref.prbs > benches/prbs9.inc
 
+# Each block's short benches at the crossings of the specification's ranges, and switching at
+# the two skewed corners; figures in doc/crossings.rst
+CROSSINGS = ss_cold_high,ss_hot_low,ff_cold_low,ff_hot_low,sf,fs,ss_passives_low,ff_passives_high
+crossings:
+	status=0; \
+	for bench in startup ramp loop psrr; do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || status=1; \
+	done; \
+	signoff sim sweeps/crossings.toml switching --corner sf,fs --out build/crossings/switching || status=1; \
+	exit $$status
+
 # Operating-point hints of the parked benches, from the settled end of startup at each corner and
 # crossing. The crossings keep the order of their hint parameter in sweeps/crossings.toml.
 HINT_CORNERS = typical slow_cold fast_hot ss_cold_high ss_hot_low ff_cold_low ff_hot_low sf fs ss_passives_low ff_passives_high
 HINT_RAWS = $(foreach corner,$(HINT_CORNERS),$(corner)=build/nodesets/spec/startup/$(corner)/startup.raw)
+# A missed row does not stop the hints, and a failed run leaves no raw file for nodeset.py.
 nodesets:
-	signoff sim sweeps/crossings.toml startup --corner $(subst $(space),$(comma),$(HINT_CORNERS)) --out build/nodesets
+	-signoff sim sweeps/crossings.toml startup --corner $(subst $(space),$(comma),$(HINT_CORNERS)) --out build/nodesets
 	$(PYTHON) -m rovref.nodeset $(HINT_RAWS) > benches/nodeset_top.inc
 	$(PYTHON) -m rovref.nodeset --prefix "" $(HINT_RAWS) > benches/nodeset_loop.inc
 

@@ -17,19 +17,18 @@ Ven_src en_src 0 {vdig}
 Ren en_src en 1k
 
 * CORE AND NEIGHBOURS
-Xbias vdd 0 vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p preb rovref_bias
-Xcore vdd 0 vdig vbg sense fb vref ibn_ota ibn_bfvf ibp_bfvf pd pd_p preb rovref_core
+Xbias vdd 0 vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p rovref_bias
+Xcore vdd 0 vbg sense fb vref ibn_ota ibn_bfvf ibp_bfvf pd pd_p rovref_core
 Xdac vdig 0 vref clk bit vg rovref_dac
 Xdecap vref 0 rovref_decap
 
 * LOOP BREAKS
 * The error-amplifier loop is broken between vref and sense with fb closed. For the BFVF
-* loop, broken between vref and fb, Ldc and Cdc are then altered so that they close the
-* outer loop at DC only. An inductor, not a resistor, so that both runs solve the same
-* operating point: with 1 Gohm in its place the second one could land at vref = 3.5 V.
+* loop, broken between vref and fb, Rdc and Cdc are then altered so that they close the
+* outer loop at DC only.
 Vprobe_bfvf vref fb dc 0 ac 0
 Iprobe_bfvf 0 fb dc 0 ac 0
-Ldc vref sense_dc 1p
+Rdc vref sense_dc 1m
 Vprobe_ea sense_dc sense dc 0 ac 0
 Iprobe_ea 0 sense dc 0 ac 0
 Cdc sense 0 1e-18
@@ -76,7 +75,7 @@ ac dec 40 1k 1g
 alter Iprobe_ea ac = 0
 
 * BFVF LOOP
-alter Ldc inductance = 1g
+alter Rdc resistance = 1g
 alter Cdc capacitance = 1
 op
 let rail = v(bit_src)/v(vdig)*v(vref)

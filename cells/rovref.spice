@@ -1,8 +1,8 @@
 .subckt rovref vdd vss vdig en vbg vref clk bit vg
 
 * BIAS AND CORE
-Xbias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p preb rovref_bias
-Xcore vdd vss vdig vbg vref vref vref ibn_ota ibn_bfvf ibp_bfvf pd pd_p preb rovref_core
+Xbias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p rovref_bias
+Xcore vdd vss vbg vref vref vref ibn_ota ibn_bfvf ibp_bfvf pd pd_p rovref_core
 
 * DAC AND DECOUPLING
 Xdac vdig vss vref clk bit vg rovref_dac

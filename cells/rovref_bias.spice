@@ -1,4 +1,4 @@
-.subckt rovref_bias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p preb
+.subckt rovref_bias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p
 
 * ENABLE INPUT
 XNen1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -69,14 +69,6 @@ XPon on pdx vdig vdig sg13_lv_pmos w=4u l=0.13u
 XNpd pd on vss vss sg13_lv_nmos w=2u l=0.13u
 XPpd pd on vdig vdig sg13_lv_pmos w=4u l=0.13u
 Xw_pd pd vss cparasitic c=50f
-
-* PRECHARGE REQUEST
-XNpq1 preq enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XNpq2 preq rel vss vss sg13_lv_nmos w=0.5u l=0.13u
-XPpq1 preq rel pqm vdig sg13_lv_pmos w=1u l=0.13u
-XPpq2 pqm enb vdig vdig sg13_lv_pmos w=1u l=0.13u
-XNprb preb preq vss vss sg13_lv_nmos w=0.5u l=0.13u
-XPprb preb preq vdig vdig sg13_lv_pmos w=1u l=0.13u
 
 * SHIFTER FLOOR
 * Four diodes below vdd give the clamp gates a floor that falls to vss at low

@@ -1,5 +1,4 @@
-.subckt rovref_core vdd vss vdig vbg sense fb out ibn_ota ibn_bfvf ibp_bfvf pd pd_p preb
-Xota vdd vss vdig vbg sense vset ibn_ota pd pd_p preb rovref_ota
+.subckt rovref_core vdd vss vbg sense fb out ibn_ota ibn_bfvf ibp_bfvf pd pd_p
+Xota vdd vss vbg sense vset ibn_ota pd pd_p rovref_ota
 Xbfvf vdd vss vset fb out ibn_bfvf ibp_bfvf pd pd_p rovref_bfvf
-Xw_vset vset vss cparasitic c=20f
 .ends rovref_core

@@ -46,6 +46,14 @@ Xw_d3 d3 vss cparasitic c=2f
 * slow_cold), hence the N/P ratio of 2/3.
 XMswn sw d3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XMswp sw d3 vref vref sg13_lv_pmos w=3u l=0.13u ng=2
+
+* LOW-REFERENCE CLAMP
+* While vref is below about 0.5 V the switch PMOS cannot hold sw, and vg pulls it
+* up through the resistor until its drain junction into the vref well conducts.
+* This clamp holds sw at vss until vref has risen, in every mode.
+XNvl vlow vref vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPvl vlow vref vdig vdig sg13_lv_pmos w=0.3u l=0.13u
+XMswo sw vlow vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xw_sw sw vss cparasitic c=2f
 
 * DAC RESISTOR

@@ -9,7 +9,10 @@ XMt tail ibn vdd vdd sg13_hv_pmos w=40u l=1u ng=4       ; 20 uA tail, weak inver
 * OTA slews only after vref has reached Vsg_c and Mc conducts. Without it, vset outruns vref
 * after a low-supply release (slow_cold ramp, Mp near 150 uA) and vref overshoots to 1.5 V.
 * At 0.6 pF the slow_cold ramp peak is already 1.29 V.
-XCs ibn vdd cap_cmim w=41u l=41u                        ; 2.5 pF
+XCs1 ibn vdd cap_cmim w=20.5u l=20.5u                   ; 2.5 pF in four units
+XCs2 ibn vdd cap_cmim w=20.5u l=20.5u
+XCs3 ibn vdd cap_cmim w=20.5u l=20.5u
+XCs4 ibn vdd cap_cmim w=20.5u l=20.5u
 
 * INPUT PAIR
 XM1 d1 inn tail tail sg13_hv_pmos w=40u l=2u ng=8       ; own n-well, 80 um2 for offset
@@ -25,23 +28,24 @@ XM7 out ibn vdd vdd sg13_hv_pmos w=80u l=1u ng=8        ; 40 uA
 
 * COMPENSATION
 XRz d2 cz vss rppd w=2u l=30u                           ; 4 kohm, zero into the left half plane
-XCc cz out cap_cmim w=60u l=60u                         ; 5.4 pF, 2 MHz with the pair's 70 uS
+XCc1 cz out cap_cmim w=30u l=30u                        ; 5.4 pF in four units, 2 MHz with the pair's 70 uS
+XCc2 cz out cap_cmim w=30u l=30u
+XCc3 cz out cap_cmim w=30u l=30u
+XCc4 cz out cap_cmim w=30u l=30u
 
 * POWER-DOWN
 XMpd out pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1      ; pd at vdig level parks vset at vss
 XMpb ibn pd_p vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1     ; mirror off, the bias already runs during the supply-good hold
 
 * Cc PRECHARGE
-* While off, d2 is held at the second stage's own Vgs by a few uA into a replica diode, so Cc
-* already holds its running voltage at release. Without it vset jumps by a Vgs when the bias
-* comes on and vref overshoots to about 1.5 V.
-XMpu d2 pd_p vdd vdd sg13_hv_pmos w=1u l=10u ng=1       ; a few uA while off
-XMcl d2 d2 cl vss sg13_hv_nmos w=4u l=2u ng=1           ; M6 current density
-XMcs cl pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-
-* WIRE LOADS
-Xw_out out vss cparasitic c=30f
-Xw_d2 d2 vss cparasitic c=10f
-Xw_tail tail vss cparasitic c=10f
+* While off, two followers from a replica stack hold d2 at the second stage's own Vgs and
+* the pair's well just below it. Cc then holds its running voltage at release, so vset does
+* not jump by a Vgs, and no drain junction of the pair is forward-biased. The followers carry
+* no standing current and charge Cc within tens of ns, even on a 1 us supply ramp.
+XMpu vr pd_p vdd vdd sg13_hv_pmos w=0.3u l=3u ng=1      ; a few uA while off, small gate so pd_p kicks vr little
+XMfr vr vr cl vss sg13_hv_nmos w=4u l=0.45u ng=1        ; replica of the followers' Vgs
+XMcl cl cl vss vss sg13_hv_nmos w=4u l=2u ng=1          ; M6 current density
+XMf vdd vr d2 vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMft vdd vr tail vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 .ends rovref_ota

@@ -108,13 +108,37 @@ def dac_current(vectors, parked_bit, vg=0.6):
     return float(vectors["i(vvg)"][-1]) * 1e6
 
 
+def crossings(time, signal, level):
+    """Times at which signal rises through level and falls through it."""
+    above = signal > level
+    rising, falling = [], []
+    for k in np.nonzero(above[1:] != above[:-1])[0] + 1:
+        instant = time[k - 1] + (level - signal[k - 1]) / (signal[k] - signal[k - 1]) * (time[k] - time[k - 1])
+        (rising if above[k] else falling).append(instant)
+    return rising, falling
+
+
 def startup(vectors, hold):
+    """Settling after every rising edge of en, each until en falls again or the run ends.
+
+    The final value of each start is the mean over its last hold, and the figure is the
+    slowest start.
+    """
     time = vectors["time"]
     vref = rawfile.voltage(vectors, "vref")
     vdig = rawfile.voltage(vectors, "vdig")
-    enable = first_crossing(time, rawfile.voltage(vectors, "en") - vdig / 2, 0.0)
-    final = float(np.mean(vref[time > time[-1] - hold]))
-    return {"settle_us": settle_time(time, vref, enable, final) * 1e6, "vref_final_v": final}
+    rising, falling = crossings(time, rawfile.voltage(vectors, "en") - vdig / 2, 0.0)
+    if not rising:
+        raise FigureError("en never rises")
+    settles, final = [], None
+    for start in rising:
+        end = min([instant for instant in falling if instant > start], default=time[-1])
+        window = (time >= start) & (time <= end)
+        if end - start < 2 * hold:
+            raise FigureError(f"en high for only {(end - start) * 1e6:.3g} us, too short to settle")
+        final = float(np.mean(vref[window & (time > end - hold)]))
+        settles.append(settle_time(time[window], vref[window], start, final))
+    return {"settle_us": max(settles) * 1e6, "starts": len(rising), "vref_final_v": final}
 
 
 def ramp(vectors, hold):

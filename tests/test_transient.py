@@ -42,6 +42,41 @@ def test_never_settles():
         transient.settle_time(time, 1.0 + 0.0 * time, 1e-6, 1.2)
 
 
+def start_vectors(taus, rises=(1e-6, 16e-6), falls=(12e-6,)):
+    """en pulses with an exponential reference start of its own time constant after each rise."""
+    time = np.linspace(0, 28e-6, 28001)
+    high = np.zeros_like(time, dtype=bool)
+    for rise in rises:
+        fall = min([instant for instant in falls if instant > rise], default=np.inf)
+        high |= (time >= rise) & (time < fall)
+    vref = np.zeros_like(time)
+    for rise, tau in zip(rises, taus):
+        fall = min([instant for instant in falls if instant > rise], default=np.inf)
+        window = (time >= rise) & (time < fall)
+        vref[window] = 1.2 * (1 - np.exp(-(time[window] - rise) / tau))
+    return {"time": time, "v(vref)": vref, "v(vdig)": np.full_like(time, 1.2), "v(en)": np.where(high, 1.2, 0.0)}
+
+
+@pytest.mark.parametrize("first,second", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
+def test_startup_reports_the_slowest_start(first, second):
+    figures = transient.startup(start_vectors((first, second)), 0.5e-6)
+    assert figures["starts"] == 2
+    assert figures["settle_us"] == pytest.approx(max(first, second) * np.log(100) * 1e6, rel=2e-3)
+
+
+def test_start_cut_short_fails():
+    vectors = start_vectors((1e-6, 1e-6), rises=(1e-6, 1.3e-6), falls=(1.2e-6,))
+    with pytest.raises(transient.FigureError):
+        transient.startup(vectors, 0.5e-6)
+
+
+def test_en_that_never_rises_fails():
+    vectors = start_vectors((1e-6, 1e-6))
+    vectors["v(en)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(transient.FigureError):
+        transient.startup(vectors, 0.5e-6)
+
+
 # DEVICE STRESS
 
 @pytest.mark.parametrize("low,high", [(3.0, 3.4), (3.4, 3.0)])
