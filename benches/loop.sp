@@ -1,5 +1,9 @@
 Rovref loop gain of the BFVF and error-amplifier loops by Tian's method, DAC parked at load
 .include $ROOT/cells/rovref_core.spice
+* The neighbours stay schematic; a configuration that lists them supplies its own copies
+.include $ROOT/cells/rovref_bias.spice
+.include $ROOT/cells/rovref_dac.spice
+.include $ROOT/cells/rovref_decap.spice
 
 * SUPPLIES, BANDGAP, VIRTUAL GROUND
 Vdd vdd 0 {vdd}

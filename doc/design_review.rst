@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. Each
 finding below came with a failing case worked by hand, and the plan was fixed before the
-circuits were drawn. A second review of the plan added cases 9 and 10. The last column
-names the run or test of this project that covers each case.
+circuits were drawn. A second review of the plan added cases 9 and 10, and a review of the
+first cut, by simulation of the landed design, added cases 11 to 13. The last column names
+the run or test of this project that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +92,41 @@ names the run or test of this project that covers each case.
        at vdd and source at vss while disabled at 3.6 V would pass.
      - medium
      - ``hv_vgs_max_v`` is the largest gate-source voltage of every hv transistor of the
-       top, over the whole run from before ``en`` rises until settled, found by walking
-       the cell netlists. ``ramp`` prints it too.
+       top, over the whole run from before ``en`` rises until settled, found in the
+       deck that was simulated, so an extracted core is covered too. ``ramp`` prints it too.
      - ``startup`` and ``ramp`` (own rows); ``tests/test_transient.py``.
+   * - 11
+     - Supply ramp of 1 us with ``en`` high. The supply-good hold released before the weak
+       Cc precharge (a 1/10 um PMOS) had lifted ``d2`` to the second stage's Vgs (0.06 V
+       instead of 0.75 V), so ``vset`` jumped by a Vgs and vref peaked at 1.46 V at
+       slow_cold and 1.48 V at ss, -40 C, 3.6 V, vdig 1.08 V. Widening the PMOS mends the
+       peak but raises the off-state current from 3 uA to 22 to 30 uA.
+     - high
+     - Two NMOS followers from a replica stack (Vgs of a follower plus the M6-density
+       diode) precharge ``d2`` and the input pair's well while off. They carry no
+       standing current and charge Cc within tens of ns once vdd passes about 1.6 V.
+     - ``ramp`` at 1, 10 and 100 us at every corner (own rows ``ramp_peak`` and
+       ``ramp_gate_stress`` and the stress rows); crossings in ``doc/crossings.rst``.
+   * - 12
+     - Nodes kicked outside the rails at enable. Forming the channel of the start-up
+       pull-up (3 um2 of lv gate, switched by ``enb``) pulled node ``st`` to -0.44 V, put
+       1.65 V across that lv PMOS and 3.79 V gate to drain on the hv injector. When
+       ``en`` falls, the NAND stack node puts 1.45 V across ``XNnand1`` at fast_hot.
+     - high
+     - The long pull-up keeps its gate at vss and its channel formed, and a minimum
+       switch below it connects it to ``st``. The start-up bench now toggles ``en``
+       (rise, fall, rise). The 1.45 V of the NAND is within the lv rows' 1.65 V and was
+       left as it is.
+     - ``startup`` and ``ramp`` print the largest gate-source, gate-drain and drain-source
+       voltage of every hv and lv device and the largest forward junction voltage, each
+       with its worst device. Own rows: hv gate-drain and drain-source at most 3.6 V, lv
+       at most 1.65 V, junctions at most 0.3 V.
+   * - 13
+     - The loop bench could not run at ss, -40 C, 3.6 V. Its operating-point hints were
+       chosen by vdd alone, so that crossing took fast_hot's hints and the BFVF run's
+       operating point landed at vref = 3.51 V.
+     - medium
+     - Hints are generated for every corner and crossing. A crossing picks its own by the
+       ``hint`` parameter of its corner, and the sign-off corners by vdig.
+     - ``make nodesets``; ``loop`` at every crossing (``doc/crossings.rst``);
+       ``tests/test_nodeset.py``.

@@ -19,6 +19,31 @@ Core (OTA and BFVF)
   place of 8x.
 - Inner unity-gain frequency of 11 MHz at typical with a 40 um Mp. gm of Mp was too low,
   so Mp was widened to 80 um (15.9 MHz).
+- A hard Cc precharge from vdig, enabled while the supply-good hold was asserted, mended
+  the 1 us ramp peak but forward-biased two junctions. With vdd still near 0 V it held
+  ``d2`` 0.88 V above the vdd n-well of the weak precharge PMOS, and while off ``d2``
+  sat 0.55 V above ``tail``, the input pair's well, which XM1 pulls down to a Vsg because
+  vref is at 0 V. The first cut already had 0.39 V there. Replaced by two NMOS followers
+  from a replica stack on vdd, one on ``d2`` and one on ``tail``, which also took the vdig
+  supply and the precharge request off the core.
+- A 5 uA pull-up on ``tail`` alone, in place of the second follower, left 0.34 V across
+  the pair's drain junction during the 1 us ramp, because it charged the well slower than
+  the follower charged ``d2``.
+- The followers' stack PMOS (1/10 um) kicked its own drain ``vr`` to -0.27 V when ``pd_p``
+  fell, and the follower then saw 3.87 V gate to drain. The forming channel of 10 um2 of
+  gate drew its charge from ``vr``. Fixed with a 0.3/3 um PMOS, which keeps the ratio.
+- The replica nodes ``b3`` and ``bp`` of the BFVF float while off, and the operating point
+  put them 0.29 V above vdd at slow_cold, forward-biasing the replica PMOS drains. Fixed
+  with ``pd_p`` pull-ups to vdd.
+- At release vref starts from 0 V with ``vset`` at 0 V, so Mc is off, all of I1 flows in
+  M4 and ``y`` falls to 0.3 V. When Mc takes over, RE pulls ``y`` back while ``g`` rises,
+  and ``y`` overshot vdd by 0.15 V at fast_hot (3.75 V across M3's gate and drain). Fixed
+  with a 5 uA floor current in RE (``XMsy``), which keeps ``y`` 0.19 V below vdd, and
+  one finger less in I1's Mc-bias mirror so that Mc's current stays near 40 uA. The BFVF
+  margin at fast_hot, full load, went from 65.9 to 63.0 deg on the schematic.
+- When ``en`` falls, ``XMpo`` empties vref in tens of ns while node ``x`` has no path of
+  its own, so it emptied through Mc's drain junction into the ``fb`` well (0.36 V forward
+  at slow_cold). Fixed with a ``pd`` switch from ``x`` to vss.
 
 Bias
 ----
@@ -26,6 +51,16 @@ Bias
 - A shifter low node sat at 0.07 V after the operating point at ss, -40 C, 3.6 V, putting
   3.53 V on a latch PMOS gate. The cut-off clamp had left the node to leakage. Fixed with
   NMOS keepers from the second diode node of the clamp floor.
+- The start-up pull-up's 3 um2 gate, switched by ``enb``, pulled ``st`` to -0.45 V at
+  every rising ``en``, as its channel formed and drew charge from ``st``. A small switch
+  above a pull-up whose gate sits at vss moved nothing, because the long channel still
+  formed at the switching instant. Fixed with the long device on vdig, gate at vss and
+  channel always formed, and the small switch between it and ``st``.
+- The level-shifter pull-down drains ``dna`` and ``dnb`` float while their NMOS turns off,
+  and the falling gate kicked ``dna`` to -0.32 V. Fixed with 37 fF of MIM on each.
+- Swapping the inputs of the power-down NAND, tried against the 1.45 V across
+  ``XNnand1`` when ``en`` falls, made the 100 us ramp stop at the hold release with
+  'timestep too small'. The NAND was left as it was, since 1.45 V is within the lv limit.
 - ``pd_p`` sat at 2.1 to 2.3 V when off at fast_hot, so the PMOS switches had only 1.3 V of
   drive, and the clamp reached 3.22 V at the shifter crossing. Fixed with a floor of four
   diodes and the clamp's bulk tied to its source.
@@ -48,6 +83,10 @@ DAC
   The switch node fell slowly because the switch NMOS gate reaches only vdig, and the
   slave latch output fell slowly too. Fixed with a 2 um switch NMOS, a 0.6 um slave
   input PMOS, a 0.25 um slave output NMOS and a 0.5 um wide resistor.
+- While vref is below about 0.5 V the switch PMOS cannot hold ``sw``, so ``vg`` pulled it
+  up through the resistor and forward-biased the PMOS drain into the vref well by up to
+  0.6 V, while off and for the first 100 ns after release. Fixed with a clamp NMOS on
+  ``sw`` driven by a vdig inverter of vref, so the DAC needs no power-down input.
 - The operating point can leave the flip-flop inconsistent with ``bit`` at slow_cold and
   fast_hot. Every bench therefore sets the state before it reads the DAC current.
 
@@ -69,6 +108,13 @@ Benches
 - A large inductor from vref to ``sense`` in the loop bench gave a false operating point
   in the same transient fallback. The bench closes the outer loop at DC through 1 Gohm and
   1 F in its place.
+- At a crossing whose hints came from another corner, the BFVF run's operating point in
+  the loop bench fell back to the transient solution and landed at vref = 3.51 V. An
+  inductor in place of the 1 Gohm did not help, since any change of the two elements
+  changes the transient fallback. Fixed with hints for every crossing.
+- ``signoff sim`` exits non-zero when a row is missed, which stopped ``make nodesets``
+  before it wrote any hint. The target now goes on, and ``rovref/nodeset.py`` fails on a
+  missing raw file instead.
 
 Whole circuit
 -------------
@@ -83,7 +129,9 @@ Whole circuit
   3.46 mV) against the 10 mV limit, with 40 um2 input devices and mirror. The input pair,
   the mirror load and the second stage were doubled in width (80 um2 devices), and the
   supply-good replica with them to keep its current density.
-- Gate-drain voltages reach 3.79 V on the bias start-up injector and 3.6 V on a
-  level-shifter pull-down while Rovref is off at 3.6 V, above the 3.3 V oxide rating.
-  The own rows bound gate-source voltage only. Not fixed in the first cut; startup and
-  ramp print ``hv_vgd_max_v`` so that the fix can be seen.
+- Gate-drain voltages reached 3.79 V on the bias start-up injector and 3.6 V on a
+  level-shifter pull-down while Rovref is off at 3.6 V. The injector's was the ``st``
+  kick (see Bias). Nodes that sit at vdd while off still rise 1 to 20 mV above it for a
+  moment when the NMOS below them turns on (the gate's own Miller kick) or when a
+  1 us supply ramp ends, so the hv rows at 3.6 V are missed by that much at fast_hot.
+  Not fixed; listed as open.

@@ -11,7 +11,7 @@ from rovref import netlist, rawfile
 DAC_TOLERANCE = 0.05
 SETTLE_BAND = 0.01
 DRAIN, GATE, SOURCE, BULK = range(4)
-STRESS = (("vgs", GATE, SOURCE), ("vgd", GATE, DRAIN), ("vds", DRAIN, SOURCE))
+STRESS = ("vgs", "vgd", "vds")
 
 
 class FigureError(Exception):
@@ -39,11 +39,26 @@ def settle_time(time, signal, start, final, band=SETTLE_BAND):
     return time[last + 1] - start
 
 
-def voltage_stress(vectors, devices, plus, minus):
-    """Largest voltage magnitude between two terminals over every device and the run, and the device."""
+def oriented(vectors, kind, terminals):
+    """Gate, source and drain voltages of one device over the run.
+
+    The source is the diffusion that the channel current leaves from at each instant, the
+    lower of the two in an NMOS and the higher in a PMOS, because an extracted netlist names
+    either diffusion of a symmetric device as its source.
+    """
+    gate = rawfile.voltage(vectors, terminals[GATE])
+    first = rawfile.voltage(vectors, terminals[DRAIN])
+    second = rawfile.voltage(vectors, terminals[SOURCE])
+    low, high = np.minimum(first, second), np.maximum(first, second)
+    return (gate, high, low) if kind in netlist.PMOS else (gate, low, high)
+
+
+def voltage_stress(vectors, devices, pair):
+    """Largest magnitude of vgs, vgd or vds over every device and the run, and the device."""
     worst, name = -1.0, None
-    for path, _, terminals in devices:
-        difference = rawfile.voltage(vectors, terminals[plus]) - rawfile.voltage(vectors, terminals[minus])
+    for path, kind, terminals in devices:
+        gate, source, drain = oriented(vectors, kind, terminals)
+        difference = {"vgs": gate - source, "vgd": gate - drain, "vds": drain - source}[pair]
         stress = float(np.max(np.abs(difference)))
         if stress > worst:
             worst, name = stress, path
@@ -79,8 +94,8 @@ def stress_figures(vectors, devices):
     for group, members in groups.items():
         if not members:
             raise FigureError(f"no {group} device found below xdut")
-        for pair, plus, minus in STRESS:
-            value, device = voltage_stress(vectors, members, plus, minus)
+        for pair in STRESS:
+            value, device = voltage_stress(vectors, members, pair)
             figures[f"{group}_{pair}_max_v"], worst[f"{group}_{pair}"] = value, device
 
     # The sign-off tool fails a lone maximum that is met only by a negative figure, so the

@@ -82,10 +82,10 @@ def test_en_that_never_rises_fails():
 @pytest.mark.parametrize("low,high", [(3.0, 3.4), (3.4, 3.0)])
 def test_gate_stress_picks_the_worst(low, high):
     time = np.linspace(0, 1e-6, 11)
-    vectors = {"time": time, "g1": np.full(11, low), "g2": np.zeros(11), "s2": np.full(11, high)}
+    vectors = {"time": time, "g1": np.full(11, low), "g2": np.zeros(11), "s2": np.full(11, high), "d": np.zeros(11)}
     devices = [("x.m1", "sg13_hv_nmos", ["d", "g1", "0", "0"]),
                ("x.m2", "sg13_hv_pmos", ["d", "g2", "s2", "s2"])]
-    worst, name = transient.voltage_stress(vectors, devices, transient.GATE, transient.SOURCE)
+    worst, name = transient.voltage_stress(vectors, devices, "vgs")
     assert worst == pytest.approx(max(low, high))
     assert name == ("x.m2" if high > low else "x.m1")
 
@@ -96,8 +96,8 @@ def test_gate_drain_stress_picks_the_worst(drain_one, drain_two):
     vectors = {"time": time, "g": np.zeros(11), "d1": np.full(11, drain_one), "d2": np.full(11, drain_two)}
     devices = [("x.m1", "sg13_hv_nmos", ["d1", "g", "0", "0"]),
                ("x.m2", "sg13_hv_nmos", ["d2", "g", "0", "0"])]
-    assert transient.voltage_stress(vectors, devices, transient.GATE, transient.SOURCE) == (0.0, "x.m1")
-    worst, name = transient.voltage_stress(vectors, devices, transient.GATE, transient.DRAIN)
+    assert transient.voltage_stress(vectors, devices, "vgs") == (0.0, "x.m1")
+    worst, name = transient.voltage_stress(vectors, devices, "vgd")
     assert worst == pytest.approx(3.6)
     assert name == ("x.m1" if drain_one > drain_two else "x.m2")
 
@@ -107,21 +107,43 @@ def test_stress_takes_the_largest_over_time():
     gate = np.where((time > 0.4e-6) & (time < 0.5e-6), -3.5, 1.0)
     vectors = {"time": time, "g": gate, "d": np.full(101, 2.0)}
     devices = [("x.m1", "sg13_hv_nmos", ["d", "g", "0", "0"])]
-    assert transient.voltage_stress(vectors, devices, transient.GATE, transient.SOURCE)[0] == pytest.approx(3.5)
-    assert transient.voltage_stress(vectors, devices, transient.GATE, transient.DRAIN)[0] == pytest.approx(5.5)
-    assert transient.voltage_stress(vectors, devices, transient.DRAIN, transient.SOURCE)[0] == pytest.approx(2.0)
+    assert transient.voltage_stress(vectors, devices, "vgs")[0] == pytest.approx(3.5)
+    assert transient.voltage_stress(vectors, devices, "vgd")[0] == pytest.approx(5.5)
+    assert transient.voltage_stress(vectors, devices, "vds")[0] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("kind", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_extracted_diffusion_names_do_not_matter(kind):
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time, "g": np.full(11, 0.5), "a": np.full(11, 3.6), "b": np.full(11, 0.2)}
+    named = [("x.m1", kind, ["a", "g", "b", "0"])]
+    swapped = [("x.m1", kind, ["b", "g", "a", "0"])]
+    for pair in transient.STRESS:
+        assert transient.voltage_stress(vectors, named, pair) == transient.voltage_stress(vectors, swapped, pair)
+    # an NMOS's source is the lower diffusion, a PMOS's the higher
+    expected = (0.3, 3.1) if kind == "sg13_hv_nmos" else (3.1, 0.3)
+    assert transient.voltage_stress(vectors, named, "vgs")[0] == pytest.approx(expected[0])
+    assert transient.voltage_stress(vectors, named, "vgd")[0] == pytest.approx(expected[1])
+
+
+def test_source_follows_the_lower_diffusion_over_time():
+    time = np.linspace(0, 1e-6, 101)
+    first = np.where(time < 0.5e-6, 0.0, 3.0)
+    vectors = {"time": time, "g": np.full(101, 3.3), "a": first, "b": 3.0 - first}
+    devices = [("x.m1", "sg13_hv_nmos", ["a", "g", "b", "0"])]
+    assert transient.voltage_stress(vectors, devices, "vgs")[0] == pytest.approx(3.3)
+    assert transient.voltage_stress(vectors, devices, "vgd")[0] == pytest.approx(0.3)
 
 
 def test_missing_gate_node_fails():
     vectors = {"time": np.zeros(2)}
     with pytest.raises(rawfile.RawError):
-        transient.voltage_stress(vectors, [("x.m1", "sg13_hv_nmos", ["d", "g", "0", "0"])],
-                                 transient.GATE, transient.SOURCE)
+        transient.voltage_stress(vectors, [("x.m1", "sg13_hv_nmos", ["d", "g", "0", "0"])], "vgs")
 
 
 def test_no_device_fails():
     with pytest.raises(transient.FigureError):
-        transient.voltage_stress({"time": np.zeros(2)}, [], transient.GATE, transient.SOURCE)
+        transient.voltage_stress({"time": np.zeros(2)}, [], "vgs")
     with pytest.raises(transient.FigureError):
         transient.junction_forward({"time": np.zeros(2)}, [])
 
