@@ -24,7 +24,9 @@ Xdut vdd 0 vdig en vbg vref clk bit vg rovref
 .control
 set num_threads=1
 let tstop = ramp_us*1e-6 + 30e-6
-tran 10n $&tstop 0 50n
+* A 20 ns step limit: with 50 ns the hold release stopped a 10 us ramp at ss with bcs
+* passives on a step that would not converge
+tran 10n $&tstop 0 20n
 write ramp.raw
 .endc
 .end

@@ -112,6 +112,8 @@ Benches
   the loop bench fell back to the transient solution and landed at vref = 3.51 V. An
   inductor in place of the 1 Gohm did not help, since any change of the two elements
   changes the transient fallback. Fixed with hints for every crossing.
+- The 10 us ramp at ss with bcs passives stopped at the hold release with 'timestep too
+  small' on a 50 ns step limit. A 20 ns limit runs it.
 - ``signoff sim`` exits non-zero when a row is missed, which stopped ``make nodesets``
   before it wrote any hint. The target now goes on, and ``rovref/nodeset.py`` fails on a
   missing raw file instead.
