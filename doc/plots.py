@@ -24,7 +24,7 @@ def switching(run, out):
     bottom.plot(time[window] * 1e9, waves["idac"][window] * 1e6)
     bottom.set_ylabel("DAC current (uA)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("switching, typical, schematic")
+    top.set_title("switching, typical, extracted core")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "switching_typical.png"), dpi=90)
 
@@ -36,7 +36,7 @@ def transient(run, bench, out, xlabel):
         axis.plot(vectors["time"] * 1e6, rawfile.voltage(vectors, "vref"), label=corner)
     axis.set_xlabel(xlabel)
     axis.set_ylabel("vref (V)")
-    axis.set_title(f"{bench}, schematic")
+    axis.set_title(f"{bench}, extracted core")
     axis.legend()
     figure.tight_layout()
     figure.savefig(os.path.join(out, f"{bench}.png"), dpi=90)
@@ -46,7 +46,7 @@ def main():
     run = sys.argv[1]
     out = os.path.dirname(os.path.abspath(__file__))
     switching(run, out)
-    transient(run, "startup", out, "time (us), en rises at 1 us")
+    transient(run, "startup", out, "time (us), en rises at 1 us, falls at 16 us, rises at 20 us")
     transient(run, "ramp", out, "time (us), vdd ramps from 0 in 100 us")
 
 

@@ -52,7 +52,10 @@ def main():
         for corner in CORNERS:
             at = [entry["value"] for entry in found if entry["where"].startswith(corner)]
             judged = corner in row.get("corners", CORNERS) and ("samples" not in row or corner == "typical")
-            if at:
+            if len(at) > 2:
+                worst = max if "max" in row else min
+                cells.append(f"{worst(float(value) for value in at):.4g} (worst of {len(at)})")
+            elif at:
                 cells.append(", ".join(f"{float(value):.4g}" for value in at))
             else:
                 cells.append("not run" if judged else "-")

@@ -5,7 +5,8 @@ Rovref is the reference buffer and 1-bit resistive feedback DAC of the baseband 
 ADC in a sub-GHz IoT radio, on IHP SG13G2. It buffers a 1.2 V bandgap voltage into a 1.2 V
 reference with a buffered flipped voltage follower (BFVF) inside a two-stage Miller OTA
 loop, and the DAC slice switches a 60 kohm rppd resistor between the reference and ground
-into the integrator's virtual ground on every 40 MHz clock cycle.
+into the integrator's virtual ground on every 40 MHz clock cycle. The OTA and BFVF core is
+drawn in Magic from the kit's device generators and simulated as extracted.
 
 ```
  vdd 2.5-3.6 V ───┬───────────────┬──────────────────────┐
@@ -23,52 +24,72 @@ into the integrator's virtual ground on every 40 MHz clock cycle.
 Results
 -------
 
-Every row of the specification (locked) and the project's own rows, from the schematic on
-transistors. The core is not drawn yet, so nothing is extracted, and there is no model yet.
+Every row of the specification (locked) and the project's own rows, from transistors. Every
+bench runs the OTA and BFVF core as extracted from its layout (`build/layout/rovref_core.gds`,
+capacitance only) and the bias, DAC slice and decoupling capacitor as schematics, which the
+specification keeps for the capacitor. signoff words such a row "on the schematic", because
+part of the bench is a schematic (see `signoff/pending`). There is no per-cycle model yet.
 The figures and the status words come from the `signoff run signoff/rovref.toml` run of
 this revision, and the table was written by `python3 doc/results.py build/signoff/rovref`
 from the files that run leaves. Two values in a cell are the two loads of `loop`
-(`load` = 0, 1) or the mean less and plus three sigma of the offset's 50 samples. A dash
-marks a corner that the row does not judge.
+(`load` = 0, 1) or the mean less and plus three sigma of the offset's 50 samples, and the
+ramp rows give the worst of the 1, 10 and 100 us ramps. A dash marks a corner that the row
+does not judge.
 
 | Row | Kind | Limit | typical | slow_cold | fast_hot | Status (signoff) |
 |---|---|---|---|---|---|---|
-| `function_typical` (switching.vref_error_mv) | locked | >= -10 and <= 10 mV | 0.01375 | - | - | met on the schematic |
-| `function` (switching.vref_error_mv) | locked | >= -10 and <= 10 mV | 0.01375 | 0.02333 | 0.003556 | met on the schematic |
-| `ref_error` (switching.ref_error_rms_mv) | locked | <= 0.5 mV | 0.2131 | 0.2352 | 0.2149 | met on the schematic |
-| `peak_deviation` (switching.peak_dev_mv) | locked | <= 15 mV | 0.7873 | 0.8836 | 0.7698 | met on the schematic |
-| `supply_current` (switching.idd_ua) | locked | <= 400 uA | 250.8 | - | - | met on the schematic |
-| `offset` (offset.offset_mv) | locked | >= -10 and <= 10 mV | -7.151, 6.912 | - | - | met on the schematic |
-| `psrr_dc` (psrr.psrr_dc_db) | locked | >= 50 dB | 114.4 | 104 | 128.5 | met on the schematic |
-| `psrr_200k` (psrr.psrr_200k_db) | locked | >= 40 dB | 61.9 | 55.17 | 63.93 | met on the schematic |
-| `pm_bfvf` (loop.pm_bfvf_deg) | locked | >= 45 deg | 75.18, 71.94 | 81.82, 78.56 | 66.94, 63.4 | met on the schematic |
-| `pm_ea` (loop.pm_ea_deg) | locked | >= 45 deg | 86.44, 87.57 | 83.74, 85.82 | 87.31, 87.98 | met on the schematic |
-| `settle` (startup.settle_us) | locked | <= 10 us | 1.018 | 1.473 | 0.7349 | met on the schematic |
-| `ramp_start` (ramp.vref_error_pct) | locked | <= 1 % | 0.001318 | 0.002166 | 0.0004024 | met on the schematic |
-| `noise` (noise.noise_uv) | locked | <= 40 uV (stretch) | 20.56 | - | - | met on the schematic (stretch) |
+| `function_typical` (switching.vref_error_mv) | locked | >= -10 and <= 10 mV | 0.01428 | - | - | met on the schematic |
+| `function` (switching.vref_error_mv) | locked | >= -10 and <= 10 mV | 0.01428 | 0.02365 | 0.003678 | met on the schematic |
+| `ref_error` (switching.ref_error_rms_mv) | locked | <= 0.5 mV | 0.2461 | 0.2507 | 0.2559 | met on the schematic |
+| `peak_deviation` (switching.peak_dev_mv) | locked | <= 15 mV | 0.8975 | 0.9937 | 0.8739 | met on the schematic |
+| `supply_current` (switching.idd_ua) | locked | <= 400 uA | 251.7 | - | - | met on the schematic |
+| `offset` (offset.offset_mv) | locked | >= -10 and <= 10 mV | -5.659, 5.183 | - | - | met on the schematic |
+| `psrr_dc` (psrr.psrr_dc_db) | locked | >= 50 dB | 114.6 | 104.1 | 131.9 | met on the schematic |
+| `psrr_200k` (psrr.psrr_200k_db) | locked | >= 40 dB | 61.45 | 54.91 | 63.59 | met on the schematic |
+| `pm_bfvf` (loop.pm_bfvf_deg) | locked | >= 45 deg | 66.31, 63.17 | 74.46, 70.61 | 58.77, 56.26 | met on the schematic |
+| `pm_ea` (loop.pm_ea_deg) | locked | >= 45 deg | 85.9, 87.01 | 83.28, 85.31 | 86.67, 87.33 | met on the schematic |
+| `settle` (startup.settle_us) | locked | <= 10 us | 1.008 | 1.402 | 0.7149 | met on the schematic |
+| `ramp_start` (ramp.vref_error_pct) | locked | <= 1 % | 0.001328 | 0.002175 | 0.0003887 | met on the schematic |
+| `noise` (noise.noise_uv) | locked | <= 40 uV (stretch) | 20.5 | - | - | met on the schematic (stretch) |
 | `model_agreement` (model.agreement_pct) | locked | <= 20 % | not run | not run | not run | not measured |
 | `sndr` (model.sndr_db) | locked | >= 78 dB (stretch) | not run | not run | not run | not measured (stretch) |
 | `startup_peak` (startup.vref_peak_v) | own | <= 1.32 V | 1.2 | 1.2 | 1.2 | met on the schematic |
-| `ramp_peak` (ramp.vref_peak_v) | own | <= 1.32 V | 1.201 | 1.203 | 1.201 | met on the schematic |
-| `startup_gate_stress` (startup.hv_vgs_max_v) | own | <= 3.3 V | 2.627 | 2.558 | 2.499 | met on the schematic |
-| `ramp_gate_stress` (ramp.hv_vgs_max_v) | own | <= 3.3 V | 2.57 | 2.496 | 2.09 | met on the schematic |
+| `ramp_peak` (ramp.vref_peak_v) | own | <= 1.32 V | 1.201 (worst of 3) | 1.202 (worst of 3) | 1.202 (worst of 3) | met on the schematic |
+| `startup_gate_stress` (startup.hv_vgs_max_v) | own | <= 3.3 V | 2.613 | 2.538 | 2.345 | met on the schematic |
+| `ramp_gate_stress` (ramp.hv_vgs_max_v) | own | <= 3.3 V | 2.739 (worst of 3) | 2.496 (worst of 3) | 2.34 (worst of 3) | met on the schematic |
+| `startup_hv_gate_drain` (startup.hv_vgd_max_v) | own | <= 3.6 V | 3.015 | 2.525 | 3.612 | missed on the schematic |
+| `startup_hv_drain_source` (startup.hv_vds_max_v) | own | <= 3.6 V | 3.026 | 2.53 | 3.624 | missed on the schematic |
+| `startup_lv_gate_source` (startup.lv_vgs_max_v) | own | <= 1.65 V | 1.262 | 1.2 | 1.372 | met on the schematic |
+| `startup_lv_gate_drain` (startup.lv_vgd_max_v) | own | <= 1.65 V | 1.253 | 1.2 | 1.357 | met on the schematic |
+| `startup_lv_drain_source` (startup.lv_vds_max_v) | own | <= 1.65 V | 1.362 | 1.277 | 1.448 | met on the schematic |
+| `startup_junction` (startup.junction_fwd_max_v) | own | <= 0.3 V | 0.1621 | 0.1973 | 0.1278 | met on the schematic |
+| `ramp_hv_gate_drain` (ramp.hv_vgd_max_v) | own | <= 3.6 V | 3 (worst of 3) | 2.507 (worst of 3) | 3.601 (worst of 3) | missed on the schematic |
+| `ramp_hv_drain_source` (ramp.hv_vds_max_v) | own | <= 3.6 V | 3.001 (worst of 3) | 2.516 (worst of 3) | 3.601 (worst of 3) | missed on the schematic |
+| `ramp_lv_gate_source` (ramp.lv_vgs_max_v) | own | <= 1.65 V | 1.28 (worst of 3) | 1.237 (worst of 3) | 1.387 (worst of 3) | met on the schematic |
+| `ramp_lv_gate_drain` (ramp.lv_vgd_max_v) | own | <= 1.65 V | 1.278 (worst of 3) | 1.235 (worst of 3) | 1.385 (worst of 3) | met on the schematic |
+| `ramp_lv_drain_source` (ramp.lv_vds_max_v) | own | <= 1.65 V | 1.254 (worst of 3) | 1.198 (worst of 3) | 1.352 (worst of 3) | met on the schematic |
+| `ramp_junction` (ramp.junction_fwd_max_v) | own | <= 0.3 V | 0.1101 (worst of 3) | 0.1565 (worst of 3) | 0.1033 (worst of 3) | met on the schematic |
 
-The model rows (`model_agreement`, `sndr`) have no bench yet. Open items stand in
+The drawn core alone is signed off by `signoff run signoff/core.toml`, which ended SIGNOFF
+PASS in this revision: KLayout DRC with no violation, an LVS match in netgen, `pm_bfvf`
+of 56.3 to 74.5 deg on the extracted core at every corner and load, and the planted layout
+fault caught by LVS. The model rows have no bench yet, and the hv gate-drain and
+drain-source rows are missed by 1 to 24 mV at fast_hot. Open items stand in
 `signoff/pending` with their reasons.
 
 Getting started
 ---------------
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with
-venv, and the `signoff` command, which is the project's sign-off tool. Its last line is the
+The project needs ngspice 45, Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
+with venv, a Python with the klayout module in `$PYTHON_EXE`, and the `signoff` command, which is the project's sign-off tool. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the
 pending list.
 
-Set up and run the whole circuit at typical (240 DAC cycles on transistors and the
-measure's figures):
+Set up, draw the core and run the whole circuit at typical (240 DAC cycles on transistors
+and the measure's figures):
 
 ```
-make setup && PATH=$PWD/build/venv/bin:$PATH make typical
+make setup && make layout && PATH=$PWD/build/venv/bin:$PATH make typical
 ```
 
 Run the tests of the project's own measures:
@@ -78,10 +99,13 @@ PATH=$PWD/build/venv/bin:$PATH make test
 ```
 
 `make sim BENCH=loop CORNER=slow_cold` runs one bench at one corner, and `make signoff`
-runs the whole sign-off (all benches at all corners, 7 minutes of wall time on 8 cores in
-the run above). `.ci/run` installs what it uses and runs the tests and the sign-off.
-`make nodesets` renews the operating-point hints of the parked benches after a change to
-the bias or core, and `make plots` the datasheet curves.
+runs the whole sign-off of `signoff/rovref.toml` (all benches at all corners, 17 minutes of
+wall time on 8 cores in the run above). `make layout` draws the core into `build/layout/`.
+`.ci/run` installs what it uses, runs the tests, draws the core and runs the sign-off of
+both configurations. `make nodesets` renews the operating-point hints of the parked
+benches after a change to the bias or core (it draws nothing, so run `make layout` first),
+`make crossings` runs the benches at the crossings of the specification's ranges
+(`doc/crossings.rst`), and `make plots` the datasheet curves.
 
 Ports
 -----
@@ -104,24 +128,29 @@ Layout of the tree
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit per block, and the top `rovref` |
-| `benches/` | ngspice decks, one per bench of `signoff/rovref.toml`; `prbs9.inc` is generated by `rovref/prbs.py` |
+| `benches/` | ngspice decks, one per bench of `signoff/rovref.toml`; `prbs9.inc` is generated by `rovref/prbs.py`, `nodeset_*.inc` by `rovref/nodeset.py` |
+| `layout/` | Magic Tcl scripts of the core (`rovref_core.tcl` places the two halves) and the rppd marking step |
 | `rovref/` | The per-cycle measure, the start-up and ramp figures, the PRBS9 source |
-| `tests/` | Tests of the measures; own inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Tests of the measures; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | The two sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | The configuration of the crossings, run outside CI |
 | `doc/` | Datasheet, design review, failure notes |
 
 Run time
 --------
 
-One 240-cycle `switching` run at typical took 397 s of CPU (6 min 41 s of wall time,
-with other simulations running) at `reltol=1e-4` and a 20 ps step limit, measured with
-`/usr/bin/time` on the deck that signoff wrote. The other benches take 10 s to 3 minutes
-each.
+With the extracted core, one 240-cycle `switching` run takes about 15 minutes of CPU
+(read with `ps` during the sign-off run above; with the schematic core it was 397 s). The
+other benches take 10 s to 3 minutes each. The whole `.ci/run` took TIME on 8 cores on a
+clean clone.
 
 The numerical floor of `switching` was checked by running the same deck once more at
 `reltol=1e-5`. The per-cycle errors of the two runs differ by 0.010 mV rms, well under the
 0.05 mV that the error budget allows for it, and the row's figure moved from 0.213 to
 0.207 mV.
 
-The datasheet is `doc/datasheet.rst`, the review of the plan `doc/design_review.rst` and
-the design failures met so far `doc/failures.rst`.
+The numerical floor was measured on the schematic core of the first cut and not repeated
+on the extracted one.
+
+The datasheet is `doc/datasheet.rst`, the review of the plan `doc/design_review.rst`, the
+crossings `doc/crossings.rst` and the design failures met so far `doc/failures.rst`.
