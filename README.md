@@ -141,7 +141,7 @@ Run time
 
 With the extracted core, one 240-cycle `switching` run takes about 15 minutes of CPU
 (read with `ps` during the sign-off run above; with the schematic core it was 397 s). The
-other benches take 10 s to 3 minutes each. The whole `.ci/run` took TIME on 8 cores on a
+other benches take 10 s to 3 minutes each. The whole `.ci/run` took 16 min 55 s on 8 cores on a
 clean clone.
 
 The numerical floor of `switching` was checked by running the same deck once more at
