@@ -50,7 +50,7 @@ crossings:
 
 # Operating-point hints of the parked benches, from the settled end of startup at each corner and
 # crossing. The crossings keep the order of their hint parameter in sweeps/crossings.toml.
-HINT_CORNERS = typical slow_cold fast_hot ss_cold_high ss_hot_low ff_cold_low ff_hot_low sf fs ss_passives_low ff_passives_high
+HINT_CORNERS = typical slow_cold fast_hot $(subst $(comma),$(space),$(CROSSINGS))
 HINT_RAWS = $(foreach corner,$(HINT_CORNERS),$(corner)=build/nodesets/spec/startup/$(corner)/startup.raw)
 # A missed row does not stop the hints, and a failed run leaves no raw file for nodeset.py.
 nodesets:

@@ -18,14 +18,6 @@ class FigureError(Exception):
     pass
 
 
-def first_crossing(time, signal, level):
-    above = np.nonzero(signal > level)[0]
-    if len(above) == 0 or above[0] == 0:
-        raise FigureError(f"the signal never rises through {level:g}")
-    k = above[0]
-    return time[k - 1] + (level - signal[k - 1]) / (signal[k] - signal[k - 1]) * (time[k] - time[k - 1])
-
-
 def settle_time(time, signal, start, final, band=SETTLE_BAND):
     """Time from start until signal enters band * final around final and stays there."""
     outside = np.nonzero(np.abs(signal - final) > band * abs(final))[0]
