@@ -8,7 +8,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 comma := ,
 space := $(subst ,, )
 
-.PHONY: setup test typical sim signoff layout crossings prbs nodesets plots clean
+.PHONY: setup test typical sim signoff layout crossings prbs nodesets plots long-record clean
 
 setup:
 	$(PYTHON) -m venv $(VENV)
@@ -58,9 +58,18 @@ nodesets:
 	$(PYTHON) -m rovref.nodeset $(HINT_RAWS) > benches/nodeset_top.inc
 	$(PYTHON) -m rovref.nodeset --prefix "" $(HINT_RAWS) > benches/nodeset_loop.inc
 
-# Datasheet curves from a sign-off run's folders (needs matplotlib)
+# Datasheet curves from a sign-off run's folders
 plots:
 	$(PYTHON) doc/plots.py build/signoff/rovref
+
+# Long record of the model through the ideal modulator, outside CI: 2^18 cycles at each
+# corner from the parameters that a model-bench run saved, spectrum in doc/sndr_spectrum.png.
+# A missed stretch row ends signoff sim non-zero, and a failed run leaves no parameters.
+MODEL_RUN ?= build/model
+long-record:
+	-test -f $(MODEL_RUN)/spec/model/typical/model_parameters.json || \
+	  signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --out $(MODEL_RUN)
+	$(PYTHON) -m rovref.longrecord $(MODEL_RUN)/spec/model --points 262144 --png doc/sndr_spectrum.png
 
 clean:
 	rm -rf build

@@ -105,6 +105,9 @@ let mag_bfvf = db(loop_bfvf)
 let mag_ea = db(loop_ea)
 let phase_bfvf = 180/PI*cph(loop_bfvf)
 let phase_ea = 180/PI*cph(loop_ea)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt mag_bfvf phase_bfvf mag_ea phase_ea
 
 * A loop that crosses 0 dB more than once gets no margin
 let points = length(mag_bfvf)

@@ -48,6 +48,9 @@ end
 print dac_ua
 ac dec 20 1 10meg
 let rejection = -db(v(vref))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 meas ac psrr_dc_db find rejection at=1
 meas ac psrr_200k_db find rejection at=200k
 meas ac psrr_worst_db min rejection from=1 to=10meg

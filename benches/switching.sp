@@ -34,15 +34,16 @@ Xdut vdd 0 vdig en vbg vref clk bit vg rovref
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vref) v(vbg_src) i(vvg) i(vdd)
+save v(clk) v(vref) v(vbg_src) i(vvg) i(vdd) i(vdig)
 * 241 rising edges close the last window; the tail leaves room for the switching delay
 tran 5p 6040n 0 20p
 let idac = i(vvg)
 let idd = -i(vdd)
+let idig = -i(vdig)
 let vref = v(vref)
 let vbg = v(vbg_src)
 let clk = v(clk)
-wrdata switching.txt clk idac vref vbg idd
+wrdata switching.txt clk idac vref vbg idd idig
 rusage totcputime
 .endc
 .end

@@ -117,6 +117,23 @@ Benches
 - ``signoff sim`` exits non-zero when a row is missed, which stopped ``make nodesets``
   before it wrote any hint. The target now goes on, and ``rovref/nodeset.py`` fails on a
   missing raw file instead.
+- The model's impedance deck compared the operating point with the transient's settled
+  vref, but the ``op`` had made its own plot current, so the transient's vector was not
+  found and the check was skipped with only a warning. The check now names the vector
+  with its plot (``tran1.vref_end``), and a run was seen to trip it at a tighter bound.
+
+Measures and model
+------------------
+
+- The start-up figure passed a bias that never started. With the start-up injector's
+  drain left open (the planted fault ``startup_injector_open``), vref stayed at 0 V, and
+  at fast_hot the settling time, taken against the run's own final value, came out as
+  1 ns. Each start's final value must now lie within 1% of the bandgap input, or the
+  figure fails.
+- The first vector fit (plain pole relocation) left the supply-rejection fit 160% off at
+  worst below 20 MHz, around its notch near 15 MHz, and the impedance fit 1.2% off. With
+  relaxed vector fitting (the sigma function's constant left free) they are 6% of the
+  largest value and 0.6% at typical.
 
 Whole circuit
 -------------

@@ -9,7 +9,7 @@ import numpy as np
 
 from rovref.prbs import prbs9
 
-COLUMNS = ("time", "clk", "idac", "vref", "vbg", "idd")
+COLUMNS = ("time", "clk", "idac", "vref", "vbg", "idd", "idig")
 IDEAL_CHARGE = 250e-15     # 10 uA for one 25 ns cycle
 CHARGE_TOLERANCE = 0.20
 LATENCIES = range(0, 4)
@@ -21,7 +21,7 @@ class MeasureError(Exception):
 
 # INPUT
 
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -38,7 +38,7 @@ def read_waveforms(path):
                 rows.append([float(word) for word in words])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
     if len(rows) < 2:
@@ -46,9 +46,9 @@ def read_waveforms(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    waves = {name: data[:, header.index(name)] for name in COLUMNS}
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    waves = {name: data[:, header.index(name)] for name in columns}
+    if np.any(np.diff(waves[columns[0]]) <= 0):
+        raise MeasureError(f"{path}: {columns[0]} does not increase")
     return waves
 
 
@@ -89,7 +89,12 @@ def rms(values):
 
 # MEASURE
 
-def measure(waves, warmup, cycles, vg):
+def cycle_charges(waves, warmup, cycles):
+    """DAC charge of each cycle, from one switching instant to the next, and the cycles' timing.
+
+    The windows start t0 after each rising clock edge, t0 being the mean delay to the DAC's
+    switching instants, so a constant loop delay is not counted.
+    """
     time = waves["time"]
     clk = waves["clk"]
     idac = waves["idac"]
@@ -98,7 +103,6 @@ def measure(waves, warmup, cycles, vg):
     if len(edges) < warmup + cycles + 1:
         raise MeasureError(f"{len(edges)} rising clock edges, {warmup + cycles + 1} needed")
     edges = edges[warmup:warmup + cycles + 1]
-    period = float(np.mean(np.diff(edges)))
 
     rising = crossings(time, idac, 0.0, +1)
     falling = crossings(time, idac, 0.0, -1)
@@ -126,26 +130,55 @@ def measure(waves, warmup, cycles, vg):
     transitions = int(np.count_nonzero(np.diff(bits)))
     if len(rising) + len(falling) < transitions:
         raise MeasureError(f"{len(rising) + len(falling)} switching instants for {transitions} transitions")
-
-    ones = bits == 1
-    zeros = ~ones
-    if not ones.any() or not zeros.any():
+    if bits.all() or not bits.any():
         raise MeasureError("one bit value never occurs")
+    return {
+        "edges": edges,
+        "bounds": bounds,
+        "charge": charge,
+        "bits": bits,
+        "t0": t0,
+        "latency": latency,
+        "rise_delay": float(np.mean(rise_delay)),
+        "fall_delay": float(np.mean(fall_delay)),
+    }
+
+
+def bit_means(charge, bits):
+    """Mean charge of a 1 and of a 0, each within its tolerance of the ideal."""
+    ones = bits == 1
     mean_one = float(np.mean(charge[ones]))
-    mean_zero = float(np.mean(charge[zeros]))
+    mean_zero = float(np.mean(charge[~ones]))
     for name, value in (("1", mean_one), ("0", -mean_zero)):
         if abs(value - IDEAL_CHARGE) > CHARGE_TOLERANCE * IDEAL_CHARGE:
             raise MeasureError(f"mean charge of a {name} is {value * 1e15:.1f} fC, ideal 250 fC")
+    return mean_one, mean_zero
+
+
+def equivalent_error(charge, bits, vref, vg):
+    """Each cycle's charge less the mean of its bit value, as a reference error in volts."""
+    mean_one, mean_zero = bit_means(charge, bits)
+    means = np.where(bits == 1, mean_one, mean_zero)
+    return (charge - means) * (vref - vg) / mean_one
+
+
+def measure(waves, warmup, cycles, vg):
+    time = waves["time"]
+    cycle = cycle_charges(waves, warmup, cycles)
+    edges = cycle["edges"]
+    charge = cycle["charge"]
+    bits = cycle["bits"]
+    mean_one, mean_zero = bit_means(charge, bits)
 
     vref = waves["vref"]
     span = (time >= edges[0]) & (time <= edges[-1])
     vref_mean = float(np.mean(vref[span]))
     scale = (vref_mean - vg) / mean_one
-
-    means = np.where(ones, mean_one, mean_zero)
-    means_only = (charge - means) * scale
+    means_only = equivalent_error(charge, bits, vref_mean, vg)
 
     # Linear pulse spill, fitted on the 0 cycles where the reference is disconnected
+    ones = bits == 1
+    zeros = ~ones
     inner = np.arange(1, cycles - 1)
     neighbours = np.column_stack((bits[inner - 1], bits[inner + 1]))
     fit_rows = inner[zeros[inner]]
@@ -156,18 +189,22 @@ def measure(waves, warmup, cycles, vg):
     corrected_means = np.where(ones[inner], np.mean(corrected[ones[inner]]), np.mean(corrected[zeros[inner]]))
     spill_removed = (corrected - corrected_means) * scale
 
+    def mean_current(name):
+        charge = integral_at(time, waves[name], edges[[0, -1]])
+        return float(charge[1] - charge[0]) / (edges[-1] - edges[0])
+
     figures = {
         "ref_error_rms_mv": rms(means_only) * 1e3,
         "ref_error_spill_removed_mv": rms(spill_removed) * 1e3,
         "peak_dev_mv": float(np.max(np.abs(vref[span] - vref_mean))) * 1e3,
         "vref_error_mv": (vref_mean - float(np.mean(waves["vbg"][span]))) * 1e3,
-        "idd_ua": float(integral_at(time, waves["idd"], edges[-1:])[0]
-                        - integral_at(time, waves["idd"], edges[:1])[0]) / (edges[-1] - edges[0]) * 1e6,
+        "idd_ua": mean_current("idd") * 1e6,
+        "idig_ua": mean_current("idig") * 1e6,
         "measured_cycles": cycles,
-        "clock_period_ns": period * 1e9,
-        "t0_ps": t0 * 1e12,
-        "rise_minus_fall_ps": float(np.mean(rise_delay) - np.mean(fall_delay)) * 1e12,
-        "bit_latency": latency,
+        "clock_period_ns": float(np.mean(np.diff(edges))) * 1e9,
+        "t0_ps": cycle["t0"] * 1e12,
+        "rise_minus_fall_ps": (cycle["rise_delay"] - cycle["fall_delay"]) * 1e12,
+        "bit_latency": cycle["latency"],
         "charge_one_fc": mean_one * 1e15,
         "charge_zero_fc": mean_zero * 1e15,
     }

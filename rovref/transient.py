@@ -129,10 +129,11 @@ def startup(vectors, hold):
     """Settling after every rising edge of en, each until en falls again or the run ends.
 
     The final value of each start is the mean over its last hold, and the figure is the
-    slowest start.
+    slowest start. A start whose final value is not the bandgap input has not started.
     """
     time = vectors["time"]
     vref = rawfile.voltage(vectors, "vref")
+    vbg = rawfile.voltage(vectors, "vbg_src")
     vdig = rawfile.voltage(vectors, "vdig")
     rising, falling = crossings(time, rawfile.voltage(vectors, "en") - vdig / 2, 0.0)
     if not rising:
@@ -143,7 +144,12 @@ def startup(vectors, hold):
         window = (time >= start) & (time <= end)
         if end - start < 2 * hold:
             raise FigureError(f"en high for only {(end - start) * 1e6:.3g} us, too short to settle")
-        final = float(np.mean(vref[window & (time > end - hold)]))
+        tail = window & (time > end - hold)
+        final = float(np.mean(vref[tail]))
+        target = float(np.mean(vbg[tail]))
+        if abs(final - target) > SETTLE_BAND * target:
+            raise FigureError(f"the reference ends at {final:.4g} V after the start at "
+                              f"{start * 1e6:.3g} us, not at the bandgap input {target:.4g} V")
         settles.append(settle_time(time[window], vref[window], start, final))
     return {"settle_us": max(settles) * 1e6, "starts": len(rising), "vref_final_v": final}
 

@@ -9,7 +9,7 @@ VG = 0.6
 
 
 def waveforms(cycles=242, delay=2e-9, edge=1e-12, rise_minus_fall=0.0, vref=1.2,
-              ripple=0.0, ripple_hz=1.3e6, bumps=(), vbg=1.2, idd=250e-6,
+              ripple=0.0, ripple_hz=1.3e6, bumps=(), vbg=1.2, idd=250e-6, idig=30e-6,
               stuck=None, invert=False, drop=None):
     """Clock, DAC current, reference, bandgap and supply current of an ideal DAC.
 
@@ -49,7 +49,8 @@ def waveforms(cycles=242, delay=2e-9, edge=1e-12, rise_minus_fall=0.0, vref=1.2,
     reference = vref + ripple * np.sin(2 * np.pi * ripple_hz * time)
     for centre, height, width in bumps:
         reference = reference + height * np.exp(-0.5 * ((time - centre) / width) ** 2)
-    switch = np.interp(time, switch_t, switch_s) * reference
+    connected = np.interp(time, switch_t, switch_s)
+    switch = connected * reference
     current = (switch - VG) / RESISTANCE
     if invert:
         current = -current
@@ -60,9 +61,11 @@ def waveforms(cycles=242, delay=2e-9, edge=1e-12, rise_minus_fall=0.0, vref=1.2,
         "vref": reference,
         "vbg": np.full_like(time, vbg),
         "idd": np.full_like(time, idd),
+        "idig": np.full_like(time, idig),
+        "iref": connected * (reference - VG) / RESISTANCE,
     }, bits, edges
 
 
-def write(path, waves, columns=("time", "clk", "idac", "vref", "vbg", "idd")):
+def write(path, waves, columns=("time", "clk", "idac", "vref", "vbg", "idd", "idig")):
     data = np.column_stack([waves[name] for name in columns])
     np.savetxt(path, data, fmt="%.12e", header=" ".join(columns), comments=" ")

@@ -91,9 +91,11 @@ def test_peak_deviation_picks_the_larger(first, second):
     assert run(waves)["peak_dev_mv"] == pytest.approx(5.0, abs=0.05)
 
 
-def test_supply_current():
-    waves, _, _ = synth.waveforms(idd=123e-6)
-    assert run(waves)["idd_ua"] == pytest.approx(123.0, rel=1e-6)
+@pytest.mark.parametrize("idd,idig", [(123e-6, 45e-6), (45e-6, 123e-6)])
+def test_supply_currents(idd, idig):
+    figures = run(synth.waveforms(idd=idd, idig=idig)[0])
+    assert figures["idd_ua"] == pytest.approx(idd * 1e6, rel=1e-6)
+    assert figures["idig_ua"] == pytest.approx(idig * 1e6, rel=1e-6)
 
 
 def test_file_round_trip(tmp_path):

@@ -54,7 +54,8 @@ def start_vectors(taus, rises=(1e-6, 16e-6), falls=(12e-6,)):
         fall = min([instant for instant in falls if instant > rise], default=np.inf)
         window = (time >= rise) & (time < fall)
         vref[window] = 1.2 * (1 - np.exp(-(time[window] - rise) / tau))
-    return {"time": time, "v(vref)": vref, "v(vdig)": np.full_like(time, 1.2), "v(en)": np.where(high, 1.2, 0.0)}
+    return {"time": time, "v(vref)": vref, "v(vdig)": np.full_like(time, 1.2), "v(en)": np.where(high, 1.2, 0.0),
+            "v(vbg_src)": np.full_like(time, 1.2)}
 
 
 @pytest.mark.parametrize("first,second", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
@@ -67,6 +68,21 @@ def test_startup_reports_the_slowest_start(first, second):
 def test_start_cut_short_fails():
     vectors = start_vectors((1e-6, 1e-6), rises=(1e-6, 1.3e-6), falls=(1.2e-6,))
     with pytest.raises(transient.FigureError):
+        transient.startup(vectors, 0.5e-6)
+
+
+@pytest.mark.parametrize("scale", [0.0, 0.5, 1.02])
+def test_start_that_ends_away_from_the_bandgap_fails(scale):
+    vectors = start_vectors((1e-6, 0.5e-6))
+    vectors["v(vref)"] = vectors["v(vref)"] * scale
+    with pytest.raises(transient.FigureError):
+        transient.startup(vectors, 0.5e-6)
+
+
+def test_missing_bandgap_vector_fails():
+    vectors = start_vectors((1e-6, 0.5e-6))
+    del vectors["v(vbg_src)"]
+    with pytest.raises(rawfile.RawError):
         transient.startup(vectors, 0.5e-6)
 
 

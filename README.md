@@ -6,7 +6,10 @@ ADC in a sub-GHz IoT radio, on IHP SG13G2. It buffers a 1.2 V bandgap voltage in
 reference with a buffered flipped voltage follower (BFVF) inside a two-stage Miller OTA
 loop, and the DAC slice switches a 60 kohm rppd resistor between the reference and ground
 into the integrator's virtual ground on every 40 MHz clock cycle. The OTA and BFVF core is
-drawn in Magic from the kit's device generators and simulated as extracted.
+drawn in Magic from the kit's device generators and simulated as extracted. A per-cycle
+Python model, whose parameters come from block runs at each corner, agrees with the
+transistors on the per-cycle reference error and carries it through an ideal second-order
+modulator to an SNDR figure.
 
 ```
  vdd 2.5-3.6 V ───┬───────────────┬──────────────────────┐
@@ -24,13 +27,14 @@ drawn in Magic from the kit's device generators and simulated as extracted.
 Results
 -------
 
-Every row of the specification (locked) and the project's own rows, from transistors. Every
-bench runs the OTA and BFVF core as extracted from its layout (`build/layout/rovref_core.gds`,
+Every row of the specification (locked) and the project's own rows, from transistors except
+the two `model` rows. Every bench runs the OTA and BFVF core as extracted from its layout (`build/layout/rovref_core.gds`,
 capacitance only) and the bias, DAC slice and decoupling capacitor as schematics, which the
 specification keeps for the capacitor. signoff words such a row "on the schematic", because
-part of the bench is a schematic (see `signoff/pending`). There is no per-cycle model yet.
-The figures and the status words come from the `signoff run signoff/rovref.toml` run of
-this revision, and the table was written by `python3 doc/results.py build/signoff/rovref`
+part of the bench is a schematic (see `signoff/pending`). The `model` rows come from the
+per-cycle model, whose parameters are block runs on the same netlists, against the model
+bench's own transistor run. The figures and the status words come from the `signoff run
+signoff/rovref.toml` run of this revision, and the table was written by `python3 doc/results.py build/signoff/rovref`
 from the files that run leaves. Two values in a cell are the two loads of `loop`
 (`load` = 0, 1) or the mean less and plus three sigma of the offset's 50 samples, and the
 ramp rows give the worst of the 1, 10 and 100 us ramps. A dash marks a corner that the row
@@ -51,8 +55,8 @@ does not judge.
 | `settle` (startup.settle_us) | locked | <= 10 us | 1.008 | 1.402 | 0.7149 | met on the schematic |
 | `ramp_start` (ramp.vref_error_pct) | locked | <= 1 % | 0.001328 | 0.002175 | 0.0003887 | met on the schematic |
 | `noise` (noise.noise_uv) | locked | <= 40 uV (stretch) | 20.5 | - | - | met on the schematic (stretch) |
-| `model_agreement` (model.agreement_pct) | locked | <= 20 % | not run | not run | not run | not measured |
-| `sndr` (model.sndr_db) | locked | >= 78 dB (stretch) | not run | not run | not run | not measured (stretch) |
+| `model_agreement` (model.agreement_pct) | locked | <= 20 % | 6.413 | 4.458 | 3.449 | met on the schematic |
+| `sndr` (model.sndr_db) | locked | >= 78 dB (stretch) | 75.3 | 77.13 | 74.3 | missed on the schematic (stretch) |
 | `startup_peak` (startup.vref_peak_v) | own | <= 1.32 V | 1.2 | 1.2 | 1.2 | met on the schematic |
 | `ramp_peak` (ramp.vref_peak_v) | own | <= 1.32 V | 1.201 (worst of 3) | 1.202 (worst of 3) | 1.202 (worst of 3) | met on the schematic |
 | `startup_gate_stress` (startup.hv_vgs_max_v) | own | <= 3.3 V | 2.613 | 2.538 | 2.345 | met on the schematic |
@@ -73,9 +77,12 @@ does not judge.
 The drawn core alone is signed off by `signoff run signoff/core.toml`, which ended SIGNOFF
 PASS in this revision: KLayout DRC with no violation, an LVS match in netgen, `pm_bfvf`
 of 56.3 to 74.5 deg on the extracted core at every corner and load, and the planted layout
-fault caught by LVS. The model rows have no bench yet, and the hv gate-drain and
-drain-source rows are missed by 1 to 24 mV at fast_hot. Open items stand in
-`signoff/pending` with their reasons.
+fault caught by LVS. The model agrees with the transistors within 3.4 to 6.4% at the
+three corners. The stretch SNDR row is missed (74.3 to 77.1 dB against 78 dB, where the
+ideal modulator alone reaches 78.5 dB), and the hv gate-drain and drain-source rows are
+missed by 1 to 24 mV at fast_hot. The two planted circuit faults (a decap bank cut to 4
+of 16 units, an open start-up injector) are caught by `pm_bfvf` and `ramp_start`. Open items
+stand in `signoff/pending` with their reasons.
 
 Getting started
 ---------------
@@ -105,7 +112,9 @@ wall time on 8 cores in the run above). `make layout` draws the core into `build
 both configurations. `make nodesets` renews the operating-point hints of the parked
 benches after a change to the bias or core (it draws nothing, so run `make layout` first),
 `make crossings` runs the benches at the crossings of the specification's ranges
-(`doc/crossings.rst`), and `make plots` the datasheet curves.
+(`doc/crossings.rst`), `make plots` the datasheet curves from the sign-off run's folders,
+and `make long-record` the model through the modulator for 2^18 cycles at each corner,
+with its spectrum in `doc/sndr_spectrum.png`.
 
 Ports
 -----
@@ -128,10 +137,10 @@ Layout of the tree
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit per block, and the top `rovref` |
-| `benches/` | ngspice decks, one per bench of `signoff/rovref.toml`; `prbs9.inc` is generated by `rovref/prbs.py`, `nodeset_*.inc` by `rovref/nodeset.py` |
+| `benches/` | ngspice decks, one per bench of `signoff/rovref.toml`, and the model bench's block decks `model_*.sp`; `prbs9.inc` is generated by `rovref/prbs.py`, `nodeset_*.inc` by `rovref/nodeset.py` |
 | `layout/` | Magic Tcl scripts of the core (`rovref_core.tcl` places the two halves) and the rppd marking step |
-| `rovref/` | The per-cycle measure, the start-up and ramp figures, the PRBS9 source |
-| `tests/` | Tests of the measures; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `rovref/` | The per-cycle measure, the start-up and ramp figures, the PRBS9 source, the per-cycle model (`model.py`), the ideal modulator (`modulator.py`), the model bench (`modelbench.py`) and its long record (`longrecord.py`) |
+| `tests/` | Tests of the measures and the model; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | The two sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | The configuration of the crossings, run outside CI |
 | `doc/` | Datasheet, design review, failure notes |
