@@ -304,6 +304,12 @@ loop stays causal. The ideal modulator reaches only 78.5 dB on the same input, w
 leaves 0.5 dB for the reference under the stretch row's 78 dB, and the reference costs
 1.3 to 4.2 dB. The stretch row is missed at every corner and gates nothing.
 
+A 1-bit modulator's bit pattern changes wholesale with the last digits of its feedback, so
+the SNDR of one record is an estimate with a spread of about 0.1 dB. A clean-clone run
+with numpy 2.5.5 and scipy 1.18.1, whose fits differ from those of numpy 2.4.6 and
+scipy 1.17.1 in the sixth digit, gave 75.31, 77.03 and 74.35 dB at the three corners.
+``requirements.txt`` therefore pins the versions.
+
 ``make long-record`` repeats this with 2^18 cycles from the parameters that the model
 bench saved. Its run on the parameters of ``signoff sim signoff/rovref.toml model``
 (the same code and netlists as the sign-off run) gave 78.35 dB for the ideal modulator,

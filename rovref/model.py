@@ -46,6 +46,12 @@ class Rational:
             raise ModelError("poles and residues differ in number")
         if np.any(self.poles.real >= 0):
             raise ModelError("a pole is not in the left half-plane")
+        for index, pole in enumerate(self.poles):
+            if pole.imag > 0:
+                pair = index + 1 < len(self.poles) and self.poles[index + 1] == pole.conjugate() \
+                    and self.residues[index + 1] == self.residues[index].conjugate()
+                if not pair:
+                    raise ModelError("a complex pole is not followed by its conjugate")
 
     @classmethod
     def from_dict(cls, values):

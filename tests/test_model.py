@@ -181,6 +181,13 @@ def test_not_a_number():
         DacEdges(charge, np.zeros((2, 2)), PERIOD, VREF)
 
 
+def test_unpaired_complex_pole():
+    with pytest.raises(ModelError):
+        Rational([complex(-1e6, 1e7)], [1j], 0.0)
+    with pytest.raises(ModelError):
+        Rational([complex(-1e6, 1e7), complex(-1e6, -1e7)], [1j, 1j], 0.0)
+
+
 def test_unstable_pole():
     with pytest.raises(ModelError):
         Rational([complex(1e6, 0)], [1j], 0.0)

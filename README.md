@@ -88,7 +88,8 @@ Getting started
 ---------------
 
 The project needs ngspice 45, Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
-with venv, a Python with the klayout module in `$PYTHON_EXE`, and the `signoff` command, which is the project's sign-off tool. Its last line is the
+or later with venv (`make setup` installs the pinned numpy, scipy, matplotlib and pytest of
+`requirements.txt`), a Python with the klayout module in `$PYTHON_EXE`, and the `signoff` command, which is the project's sign-off tool. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the
 pending list.
 
