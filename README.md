@@ -150,9 +150,11 @@ Run time
 --------
 
 With the extracted core, one 240-cycle `switching` run takes about 15 minutes of CPU
-(read with `ps` during the sign-off run above; with the schematic core it was 397 s). The
-other benches take 10 s to 3 minutes each. The whole `.ci/run` took 16 min 55 s on 8 cores on a
-clean clone.
+(read with `ps` during a sign-off run; with the schematic core it was 397 s). The `model`
+bench repeats that run at each corner after its block runs (about 1 minute), so it takes
+about 16 minutes a corner. The other benches take 10 s to 3 minutes each, and the planted
+faults 41 s. The whole `.ci/run` took 19 min 59 s on 8 cores on a clean clone of the
+revision before this paragraph was written, with an empty HOME.
 
 The numerical floor of `switching` was checked by running the same deck once more at
 `reltol=1e-5`. The per-cycle errors of the two runs differ by 0.010 mV rms, well under the
