@@ -360,10 +360,6 @@ class CycleStepper:
         return charge
 
 
-def rms(values):
-    return math.sqrt(float(np.mean(np.square(values))))
-
-
 def modulator_feedback(model):
     """Value fed back for each modulator output: the model's charge scaled so a run of ones gives +1."""
     stepper = model.stepper()

@@ -11,8 +11,8 @@ import sys
 import numpy as np
 
 from rovref import measure, modulator
-from rovref.model import (DacEdges, ModelError, ReferenceModel, fit_error, modulator_feedback, rms,
-                          vector_fit)
+from rovref.measure import rms
+from rovref.model import DacEdges, ModelError, ReferenceModel, fit_error, modulator_feedback, vector_fit
 from rovref.prbs import PERIOD, prbs9
 
 WARMUP, CYCLES = 40, 200
