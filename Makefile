@@ -21,12 +21,14 @@ test:
 typical:
 	signoff sim $(CONFIG) switching --corner typical
 
-# Core layout: Magic draws it from the kit's generators, then the rppd bodies get the
-# EXTBlock and pSD marking that Magic leaves out
+# Core and DAC slice layouts: Magic draws them from the kit's generators, then the rppd
+# bodies get the EXTBlock and pSD marking that Magic leaves out
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rovref_core.tcl < /dev/null > magic.log 2>&1
 	$(KLAYOUT_PYTHON) layout/mark_rppd.py build/layout/rovref_core_magic.gds build/layout/rovref_core.gds
+	cd build/layout && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rovref_dac.tcl < /dev/null > magic_dac.log 2>&1
+	$(KLAYOUT_PYTHON) layout/mark_rppd.py build/layout/rovref_dac_magic.gds build/layout/rovref_dac.gds
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -37,15 +39,17 @@ signoff:
 prbs:
 	$(PYTHON) -m rovref.prbs > benches/prbs9.inc
 
-# Each block's short benches at the crossings of the specification's ranges, and switching at
-# the two skewed corners; figures in doc/crossings.rst
-CROSSINGS = ss_cold_high,ss_hot_low,ff_cold_low,ff_hot_low,sf,fs,ss_passives_low,ff_passives_high
-crossings:
+# Each block's short benches and the DAC slice at the crossings of the specification's ranges,
+# and switching at the two skewed corners and the two with vdig off its usual end; figures in
+# doc/crossings.rst
+CROSSINGS = ss_cold_high,ss_hot_low,ff_cold_low,ff_hot_low,sf,fs,ss_passives_low,ff_passives_high,ss_cold_low_vdig_high,ff_hot_high_vdig_low,ff_cold_high,ss_hot_high
+crossings: layout
 	status=0; \
 	for bench in startup ramp loop psrr; do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || status=1; \
 	done; \
-	signoff sim sweeps/crossings.toml switching --corner sf,fs --out build/crossings/switching || status=1; \
+	signoff sim sweeps/dac_crossings.toml dac --corner $(CROSSINGS) --out build/crossings/dac || status=1; \
+	signoff sim sweeps/crossings.toml switching --corner sf,fs,ss_cold_low_vdig_high,ff_hot_high_vdig_low --out build/crossings/switching || status=1; \
 	exit $$status
 
 # Operating-point hints of the parked benches, from the settled end of startup at each corner and
@@ -58,9 +62,11 @@ nodesets:
 	$(PYTHON) -m rovref.nodeset $(HINT_RAWS) > benches/nodeset_top.inc
 	$(PYTHON) -m rovref.nodeset --prefix "" $(HINT_RAWS) > benches/nodeset_loop.inc
 
-# Datasheet curves from a sign-off run's folders
+# Datasheet curves from a sign-off run's folders, and the layout pictures
 plots:
 	$(PYTHON) doc/plots.py build/signoff/rovref
+	$(KLAYOUT_PYTHON) doc/layout_plot.py core build/layout/rovref_core.gds doc/layout.png
+	$(KLAYOUT_PYTHON) doc/layout_plot.py dac build/layout/rovref_dac.gds doc/layout_dac.png
 
 # Long record of the model through the ideal modulator, outside CI: 2^18 cycles at each
 # corner from the parameters that a model-bench run saved, spectrum in doc/sndr_spectrum.png.

@@ -10,19 +10,22 @@ Vdd vdd 0 {vdd}
 Vdig vdig 0 {vdig}
 Vbg_src vbg_src 0 1.2
 Rbg vbg_src vbg 10k
-Vvg vg 0 0.6
+* bit stays high. With the complementary leg, bit low draws the same 10 uA through the leg, so
+* no load (load = 0) is vg at the reference level, where neither the DAC resistor nor the leg
+* draws current, and full load (load = 1) is vg at 0.6 V.
+Vvg vg 0 {1.2 - 0.6*load}
 
 * PARKED DAC INPUTS
 Vclk_src clk_src 0 0
 Rclk clk_src clk 1k
-Vbit_src bit_src 0 {load*vdig}
+Vbit_src bit_src 0 {vdig}
 Rbit bit_src bit 1k
 Ven_src en_src 0 {vdig}
 Ren en_src en 1k
 
 * CORE AND NEIGHBOURS
-Xbias vdd 0 vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p rovref_bias
-Xcore vdd 0 vbg sense fb vref ibn_ota ibn_bfvf ibp_bfvf pd pd_p rovref_core
+Xbias vdd 0 vdig en vbg ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_bias
+Xcore vdd 0 vbg sense fb vref ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_core
 Xdac vdig 0 vref clk bit vg rovref_dac
 Xdecap vref 0 rovref_decap
 
@@ -45,12 +48,12 @@ Cdc sense 0 1e-18
 * The slave latch holds its state at DC. The hints below set the flip-flop, and a bench
 * resistor on the slave's held node keeps it there if ngspice falls back to gmin stepping,
 * which drops every hint.
-.nodeset v(xdac.m1)={load*vdig} v(xdac.m2)={(1-load)*vdig} v(xdac.m3)={load*vdig} v(xdac.s1)={(1-load)*vdig} v(xdac.s2)={load*vdig} v(xdac.s3)={(1-load)*vdig}
-.nodeset v(xdac.d1)={(1-load)*vdig} v(xdac.d2)={load*vdig} v(xdac.d3)={(1-load)*vdig} v(xdac.sw)={load*1.2} v(xdac.clkn)={vdig} v(xdac.clkp)=0
-Vpark park 0 {(1-load)*vdig}
-Rpark xdac.s1 park 5k
+.nodeset v(xdac.m1)={vdig} v(xdac.m2)=0 v(xdac.m3)={vdig} v(xdac.s1)=1.2 v(xdac.s2)=0 v(xdac.s3)=1.2
+.nodeset v(xdac.d1)=1.2 v(xdac.d2)=0 v(xdac.sw)=1.2 v(xdac.swl)=0 v(xdac.clkn)={vdig} v(xdac.clkp)=0
+Rpark xdac.s1 vref 5k
 
-.option reltol=1e-4
+* rshunt (1 Tohm from every node) lets the operating point converge at slow_cold
+.option reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 op
@@ -59,11 +62,10 @@ if abs(v(vref) - 1.2) > 0.05
   print v(vref)
   quit 1
 end
-* The DAC current is within 5% of its parked value when the switch node is within 5% of
-* the parked rail, measured from vg.
+* The switch holds the DAC resistor at vref when the switch node is within 10 mV of it,
+* against 600 mV across the resistor at full load.
 let dac_ua = i(vvg)*1e6
-let rail = v(bit_src)/v(vdig)*v(vref)
-if abs(v(xdac.sw) - rail) > 0.05*abs(rail - 0.6)
+if abs(v(xdac.sw) - v(vref)) > 0.01
   echo "loop: DAC current not at its parked value"
   print dac_ua
   quit 1
@@ -82,8 +84,7 @@ alter Iprobe_ea ac = 0
 alter Rdc resistance = 1g
 alter Cdc capacitance = 1
 op
-let rail = v(bit_src)/v(vdig)*v(vref)
-if abs(v(vref) - 1.2) > 0.05 | abs(v(xdac.sw) - rail) > 0.05*abs(rail - 0.6)
+if abs(v(vref) - 1.2) > 0.05 | abs(v(xdac.sw) - v(vref)) > 0.01
   echo "loop: operating point of the BFVF run differs"
   print v(vref) v(xdac.sw)
   quit 1

@@ -20,8 +20,8 @@ Xdac vdig 0 vref clk bit vg rovref_dac
 Xw_vref vref 0 cparasitic c=80f
 
 * the bitstream starts with a 0
-.nodeset v(xdac.m1)=0 v(xdac.m2)={vdig} v(xdac.m3)=0 v(xdac.s1)={vdig} v(xdac.s2)=0 v(xdac.s3)={vdig}
-.nodeset v(xdac.d1)={vdig} v(xdac.d2)=0 v(xdac.d3)={vdig} v(xdac.sw)=0 v(xdac.clkn)={vdig} v(xdac.clkp)=0
+.nodeset v(xdac.m1)=0 v(xdac.m2)={vdig} v(xdac.m3)=0 v(xdac.s1)=0 v(xdac.s2)=$VREF v(xdac.s3)=0
+.nodeset v(xdac.d1)=0 v(xdac.d2)=$VREF v(xdac.sw)=0 v(xdac.swl)=$VREF v(xdac.clkn)={vdig} v(xdac.clkp)=0
 
 .option reltol=1e-4 method=gear
 .control

@@ -32,9 +32,9 @@ Iprobe 0 vref dc 0 ac 0
 * The slave latch holds its state at DC. The hints below set the flip-flop, and a bench
 * resistor on the slave's held node keeps it there if ngspice falls back to gmin stepping,
 * which drops every hint.
-.nodeset v(xdut.xdac.m1)={load*vdig} v(xdut.xdac.m2)={(1-load)*vdig} v(xdut.xdac.m3)={load*vdig} v(xdut.xdac.s1)={(1-load)*vdig} v(xdut.xdac.s2)={load*vdig} v(xdut.xdac.s3)={(1-load)*vdig}
-.nodeset v(xdut.xdac.d1)={(1-load)*vdig} v(xdut.xdac.d2)={load*vdig} v(xdut.xdac.d3)={(1-load)*vdig} v(xdut.xdac.sw)={load*1.2} v(xdut.xdac.clkn)={vdig} v(xdut.xdac.clkp)=0
-Vpark park 0 {(1-load)*vdig}
+.nodeset v(xdut.xdac.m1)={load*vdig} v(xdut.xdac.m2)={(1-load)*vdig} v(xdut.xdac.m3)={load*vdig} v(xdut.xdac.s1)={load*1.2} v(xdut.xdac.s2)={(1-load)*1.2} v(xdut.xdac.s3)={load*1.2}
+.nodeset v(xdut.xdac.d1)={load*1.2} v(xdut.xdac.d2)={(1-load)*1.2} v(xdut.xdac.sw)={load*1.2} v(xdut.xdac.swl)={(1-load)*1.2} v(xdut.xdac.clkn)={vdig} v(xdut.xdac.clkp)=0
+Vpark park 0 {load*1.2}
 Rpark xdut.xdac.s1 park 5k
 
 .option reltol=1e-4 method=gear

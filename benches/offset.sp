@@ -23,11 +23,12 @@ Xdut vdd 0 vdig en vbg vref clk bit vg rovref
 * The slave latch holds its state at DC. The hints below set the flip-flop, and a bench
 * resistor on the slave's held node keeps it there if ngspice falls back to gmin stepping,
 * which drops every hint.
-.nodeset v(xdut.xdac.m1)=0 v(xdut.xdac.m2)={vdig} v(xdut.xdac.m3)=0 v(xdut.xdac.s1)={vdig} v(xdut.xdac.s2)=0 v(xdut.xdac.s3)={vdig}
-.nodeset v(xdut.xdac.d1)={vdig} v(xdut.xdac.d2)=0 v(xdut.xdac.d3)={vdig} v(xdut.xdac.sw)=0 v(xdut.xdac.clkn)={vdig} v(xdut.xdac.clkp)=0
-Rpark xdut.xdac.s1 vdig 5k
+.nodeset v(xdut.xdac.m1)=0 v(xdut.xdac.m2)={vdig} v(xdut.xdac.m3)=0 v(xdut.xdac.s1)=0 v(xdut.xdac.s2)=1.2 v(xdut.xdac.s3)=0
+.nodeset v(xdut.xdac.d1)=0 v(xdut.xdac.d2)=1.2 v(xdut.xdac.sw)=0 v(xdut.xdac.swl)=1.2 v(xdut.xdac.clkn)={vdig} v(xdut.xdac.clkp)=0
+Rpark xdut.xdac.s1 0 5k
 
-.option reltol=1e-4 method=gear
+* rshunt (1 Tohm from every node) lets the operating point converge at slow_cold
+.option reltol=1e-4 method=gear rshunt=1e12
 .control
 set num_threads=1
 save v(vref) v(vbg_src) v(xdut.xdac.sw) i(vvg)

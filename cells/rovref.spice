@@ -1,8 +1,8 @@
 .subckt rovref vdd vss vdig en vbg vref clk bit vg
 
 * BIAS AND CORE
-Xbias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p rovref_bias
-Xcore vdd vss vbg vref vref vref ibn_ota ibn_bfvf ibp_bfvf pd pd_p rovref_core
+Xbias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_bias
+Xcore vdd vss vbg vref vref vref ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_core
 
 * DAC AND DECOUPLING
 Xdac vdig vss vref clk bit vg rovref_dac
@@ -14,6 +14,7 @@ Xw_vref vref vss cparasitic c=80f
 Xw_ibn_ota ibn_ota vss cparasitic c=15f
 Xw_ibn_bfvf ibn_bfvf vss cparasitic c=15f
 Xw_ibp_bfvf ibp_bfvf vss cparasitic c=15f
+Xw_ibp_pre ibp_pre vss cparasitic c=15f
 Xw_pd pd vss cparasitic c=20f
 Xw_pd_p pd_p vss cparasitic c=20f
 Xw_vbg vbg vss cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt rovref_bias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf pd pd_p
+.subckt rovref_bias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p
 
 * ENABLE INPUT
 XNen1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -43,6 +43,7 @@ XNbfvf ibn_bfvf nbo vss vss sg13_hv_nmos w=4u l=4u
 XNp pbo nbo vss vss sg13_hv_nmos w=2u l=4u          ; half current
 XPbo pbo pbo vdd vdd sg13_hv_pmos w=2u l=4u
 XPibp ibp_bfvf pbo vdd vdd sg13_hv_pmos w=4u l=4u
+XPpc ibp_pre pb vdd vdd sg13_hv_pmos w=4u l=4u      ; Cc precharge, from the core current so it stops with en
 
 * HOLD DETECTOR
 * hold is pulled up by a copy of the core current, so the release point is a
@@ -66,18 +67,20 @@ XPnand1 pdx enx vdig vdig sg13_lv_pmos w=2u l=0.13u
 XPnand2 pdx rel vdig vdig sg13_lv_pmos w=2u l=0.13u
 XNon on pdx vss vss sg13_lv_nmos w=2u l=0.13u
 XPon on pdx vdig vdig sg13_lv_pmos w=4u l=0.13u
-XNpd pd on vss vss sg13_lv_nmos w=2u l=0.13u
-XPpd pd on vdig vdig sg13_lv_pmos w=4u l=0.13u
+* The weak pd driver gives 40 to 70 ns edges, which shrink the kicks through the gate-drain
+* charge of the core's switches on nodes parked at a rail.
+XNpd pd on vss vss sg13_lv_nmos w=0.15u l=4u
+XPpd pd on vdig vdig sg13_lv_pmos w=0.15u l=1.5u
 Xw_pd pd vss cparasitic c=50f
 
 * SHIFTER FLOOR
 * Four diodes below vdd give the clamp gates a floor that falls to vss at low
 * supply and keeps pd_p inside max(0, vdd - 2.8 V) to vdd - 1.6 V at 3.6 V.
-XPf1 fl1 fl1 vdd vdd sg13_hv_pmos w=4u l=1u
-XPf2 fl2 fl2 fl1 fl1 sg13_hv_pmos w=4u l=1u
-XPf3 fl3 fl3 fl2 fl2 sg13_hv_pmos w=4u l=1u
-XPf4 floor floor fl3 fl3 sg13_hv_pmos w=4u l=1u
-XNbleed floor vdig vss vss sg13_hv_nmos w=0.3u l=20u
+XPf1 fl1 fl1 vdd vdd sg13_hv_pmos w=1.5u l=2u
+XPf2 fl2 fl2 fl1 fl1 sg13_hv_pmos w=1.5u l=2u
+XPf3 fl3 fl3 fl2 fl2 sg13_hv_pmos w=1.5u l=2u
+XPf4 floor floor fl3 fl3 sg13_hv_pmos w=1.5u l=2u
+XNbleed floor vdig vss vss sg13_hv_nmos w=0.3u l=120u      ; 40 nA at typical, the only standing current with en low
 XCfloor floor vss cap_cmim w=10u l=10u
 
 * LEVEL SHIFTER
@@ -85,10 +88,14 @@ XPla pd_p shb vdd vdd sg13_hv_pmos w=0.5u l=1u
 XPlb shb pd_p vdd vdd sg13_hv_pmos w=0.5u l=1u
 XPca pd_p floor dna pd_p sg13_hv_pmos w=2u l=0.4u
 XPcb shb floor dnb shb sg13_hv_pmos w=2u l=0.4u
-XNla dna pd vss vss sg13_hv_nmos w=4u l=0.45u
-XNlb dnb on vss vss sg13_hv_nmos w=4u l=0.45u
-XCdna dna vss cap_cmim w=5u l=5u                    ; 37 fF, holds the floating pull-down drain when its gate falls
-XCdnb dnb vss cap_cmim w=5u l=5u
+* The pull-downs sit below cascodes on vdig. Their drains then rest near vdig - Vtn, so the
+* Miller kick of a rising gate no longer lifts a node at vdd above it.
+XNca dna vdig dia vss sg13_hv_nmos w=4u l=0.45u
+XNcb dnb vdig dib vss sg13_hv_nmos w=4u l=0.45u
+XNla dia pd vss vss sg13_hv_nmos w=4u l=0.45u
+XNlb dib on vss vss sg13_hv_nmos w=4u l=0.45u
+XCdia dia vss cap_cmim w=5u l=5u                    ; 37 fF, holds the pull-down drain when its gate falls
+XCdib dib vss cap_cmim w=5u l=5u
 Xw_pdp pd_p vss cparasitic c=50f
 
 * LOW-SIDE KEEPERS

@@ -1,6 +1,6 @@
 .subckt rovref_dac vdig vss vref clk bit vg
 
-* CLOCK BUFFERS
+* CLOCK BUFFERS ON VDIG
 XMcn1 clkn clk vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMcp1 clkn clk vdig vdig sg13_lv_pmos w=0.6u l=0.13u
 XMcn2 clkp clkn vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -17,49 +17,75 @@ XMmfp m3 m2 vdig vdig sg13_lv_pmos w=0.15u l=0.13u
 XMmkn m3 clkp m1 vss sg13_lv_nmos w=0.15u l=0.13u
 XMmkp m3 clkn m1 vdig sg13_lv_pmos w=0.15u l=0.13u
 
-* SLAVE LATCH
-* The slave sets the skew between rising and falling DAC edges. A wide
-* gate PMOS and a narrow output NMOS (s2 falls slower) cancel the opposite
-* skew of the switch inverter, which tracks the corners with it.
-XMstn m2 clkp s1 vss sg13_lv_nmos w=0.3u l=0.13u
-XMstp m2 clkn s1 vdig sg13_lv_pmos w=0.6u l=0.13u
-XMsin s2 s1 vss vss sg13_lv_nmos w=0.25u l=0.13u
-XMsip s2 s1 vdig vdig sg13_lv_pmos w=0.6u l=0.13u
+* DATA INTO THE REFERENCE DOMAIN
+* The master settles half a cycle before the edge, so this crossing sets no edge time
+XMxn mr m1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMxp mr m1 vref vref sg13_lv_pmos w=0.6u l=0.13u
+
+* CLOCK ON VREF
+* Every stage from the clock edge to the switch runs on vref, so both DAC edges are launched
+* by one edge and scale alike with the reference level. rclkn takes two stages and rclkp one
+* stage sized for its drawn wire (about 3.4 fF), so the slave's PMOS and NMOS clock devices
+* open together.
+XMrn1 ri1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMrp1 ri1 clk vref vref sg13_lv_pmos w=1u l=0.13u
+XMrn2 rclkp ri1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMrp2 rclkp ri1 vref vref sg13_lv_pmos w=0.7u l=0.13u      ; its rise opens the slave's NMOS side, so it sets the skew
+XMrn3 ri2 ri1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMrp3 ri2 ri1 vref vref sg13_lv_pmos w=2u l=0.13u
+XMrn4 rclkn ri2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMrp4 rclkn ri2 vref vref sg13_lv_pmos w=1.2u l=0.13u
+
+* SLAVE LATCH ON VREF
+* Clocked inverter rather than a transmission gate, which passes a rising edge on its PMOS
+* alone above vref - Vtn and so skews the edges at the 0.9 V level.
+XMsdn s1 mr sn vss sg13_lv_nmos w=0.6u l=0.13u
+XMscn sn rclkp vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMsdp s1 mr sp vref sg13_lv_pmos w=1.2u l=0.13u
+XMscp sp rclkn vref vref sg13_lv_pmos w=1.2u l=0.13u
+XMsin s2 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMsip s2 s1 vref vref sg13_lv_pmos w=1u l=0.13u
 XMsfn s3 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u    ; weak keeper
-XMsfp s3 s2 vdig vdig sg13_lv_pmos w=0.15u l=0.13u
-XMskn s3 clkn s1 vss sg13_lv_nmos w=0.15u l=0.13u
-XMskp s3 clkp s1 vdig sg13_lv_pmos w=0.15u l=0.13u
+XMsfp s3 s2 vref vref sg13_lv_pmos w=0.15u l=0.13u
+XMskn s3 rclkn s1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMskp s3 rclkp s1 vref sg13_lv_pmos w=0.15u l=0.13u
 
-* DRIVER
-* fan-out of about 2 per stage into the switch gates
-XMd1n d1 s2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMd1p d1 s2 vdig vdig sg13_lv_pmos w=0.6u l=0.13u
-XMd2n d2 d1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMd2p d2 d1 vdig vdig sg13_lv_pmos w=1.2u l=0.13u
-XMd3n d3 d2 vss vss sg13_lv_nmos w=1.2u l=0.13u
-XMd3p d3 d2 vdig vdig sg13_lv_pmos w=2.4u l=0.13u
-Xw_d3 d3 vss cparasitic c=2f
+* DRIVER ON VREF
+XMd1n d1 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMd1p d1 s2 vref vref sg13_lv_pmos w=1u l=0.13u
+XMd2n d2 d1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMd2p d2 d1 vref vref sg13_lv_pmos w=2u l=0.13u
 
-* SWITCH INVERTER
-* Sized for 20 to 30 ps edges on about 14 fF, so a rising edge draws
-* under 20 fC from vref. The NMOS gate only reaches vdig (1.08 V at
-* slow_cold), hence the N/P ratio of 2/3.
-XMswn sw d3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMswp sw d3 vref vref sg13_lv_pmos w=3u l=0.13u ng=2
+* SWITCH
+XMswn sw d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMswp sw d2 vref vref sg13_lv_pmos w=3u l=0.13u ng=2
+
+* COMPLEMENTARY LEG
+* Its own driver from s2 keeps its load off d1 and d2. A switch of half the width has twice
+* the on-resistance, so the leg draws what the DAC resistor draws with vg at half the level.
+XMe1n e1 s2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMe1p e1 s2 vref vref sg13_lv_pmos w=0.6u l=0.13u
+XMsln swl e1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+XMslp swl e1 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=2
 
 * LOW-REFERENCE CLAMP
 * While vref is below about 0.5 V the switch PMOS cannot hold sw, and vg pulls it
 * up through the resistor until its drain junction into the vref well conducts.
 * This clamp holds sw at vss until vref has risen, in every mode.
+* The vref nodes driven from vdig gates (ri1 from clk, mr from m1) float while vref is low,
+* and a clock edge then kicks ri1 above the vref well. Two more clamps hold them at vss.
 XNvl vlow vref vss vss sg13_lv_nmos w=0.15u l=0.13u
 XPvl vlow vref vdig vdig sg13_lv_pmos w=0.3u l=0.13u
 XMswo sw vlow vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xw_sw sw vss cparasitic c=2f
+XMrlo ri1 vlow vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMxlo mr vlow vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* DAC RESISTOR
-* 60 kohm at 0.5 um width puts 5.6 fF on the switch node, against 16 fF
-* at 1 um and 54 fF at 2 um. Its absolute value is a gain error that
-* the ADC calibrates, so matching width is not needed here.
+* DAC RESISTOR AND LEG RESISTOR
+* 60 kohm at 0.5 um width puts 5.6 fF on the switch node, against 16 fF at 1 um. Its
+* absolute value is a gain error that the ADC calibrates. The leg is two units of the same
+* strip in series, so the two match by ratio.
 XR sw vg vss rppd w=0.5u l=117.9u
+XRl1 swl leg vss rppd w=0.5u l=117.9u
+XRl2 leg vss vss rppd w=0.5u l=117.9u
 
 .ends rovref_dac

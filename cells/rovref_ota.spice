@@ -1,4 +1,4 @@
-.subckt rovref_ota vdd vss inp inn out ibn pd pd_p
+.subckt rovref_ota vdd vss inp inn out ibn ipre pd pd_p
 
 * BIAS MIRROR
 XMb ibn ibn vdd vdd sg13_hv_pmos w=10u l=1u ng=1        ; 5 uA reference diode
@@ -38,11 +38,13 @@ XMpd out pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1      ; pd at vdig level parks
 XMpb ibn pd_p vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1     ; mirror off, the bias already runs during the supply-good hold
 
 * Cc PRECHARGE
-* While off, two followers from a replica stack hold d2 at the second stage's own Vgs and
-* the pair's well just below it. Cc then holds its running voltage at release, so vset does
-* not jump by a Vgs, and no drain junction of the pair is forward-biased. The followers carry
-* no standing current and charge Cc within tens of ns, even on a 1 us supply ramp.
-XMpu vr pd_p vdd vdd sg13_hv_pmos w=0.3u l=3u ng=1      ; a few uA while off, small gate so pd_p kicks vr little
+* While en is high and the supply-good hold is asserted, two followers from a replica stack
+* hold d2 at the second stage's own Vgs and the pair's well just below it. Cc then holds its
+* running voltage at release, so vset does not jump by a Vgs, and no drain junction of the
+* pair is forward-biased. The stack runs on ipre, a copy of the bias core current, so with en
+* low the stack and the followers are off. While on, the followers feed the pair and the
+* mirror, because sense is still at 0 V.
+XMpu vr pd_p ipre vdd sg13_hv_pmos w=0.3u l=3u ng=1     ; small gate so pd_p kicks vr little
 XMfr vr vr cl vss sg13_hv_nmos w=4u l=0.45u ng=1        ; replica of the followers' Vgs
 XMcl cl cl vss vss sg13_hv_nmos w=4u l=2u ng=1          ; M6 current density
 XMf vdd vr d2 vss sg13_hv_nmos w=4u l=0.45u ng=1

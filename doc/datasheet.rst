@@ -7,12 +7,14 @@ against the DAC's 10 uA steps with a local loop of 9.5 to 22 MHz, and a two-stag
 OTA around it sets the level with a loop of 2.4 to 3.3 MHz. A beta-multiplier bias with a
 supply-good hold feeds both. The DAC retimes the bitstream on the rising clock edge and
 switches a 60 kohm rppd resistor between vref and ground into the integrator's virtual
-ground, so each cycle delivers about +250 fC for a 1 and -250 fC for a 0.
+ground, so each cycle delivers about +250 fC for a 1 and -250 fC for a 0. In the 0 cycles a
+complementary leg draws the same 10 uA from vref through two units of the same resistor, so
+the reference's load does not depend on the data. With ``en`` low Rovref draws only leakage.
 
-Each figure below names its source. "Extracted core" means transistors with the OTA and
-BFVF core extracted from its layout (Magic, capacitance only) and the bias, DAC slice and
-decoupling capacitor as schematics with the kit's junction areas and estimated wire loads
-(``cparasitic``). "Model" means the per-cycle model of the section below, whose parameters
+Each figure below names its source. "Extracted" means transistors with the OTA and BFVF
+core and the DAC slice extracted from their layouts (Magic, capacitance only) and the bias
+and decoupling capacitor as schematics with the kit's junction areas and estimated wire
+loads (``cparasitic``). "Model" means the per-cycle model of the section below, whose parameters
 come from block runs on the same netlists at the same corner. The runs are the
 ``signoff run signoff/rovref.toml`` of this revision and, where marked, ``make
 long-record`` and ``signoff sim`` runs of the same benches outside the sign-off. The
@@ -60,53 +62,63 @@ Main figures
      - slow_cold
      - fast_hot
      - Limit
-   * - Per-cycle reference error, means removed, 200 cycles (mV rms, extracted core)
-     - 0.246
-     - 0.251
-     - 0.256
+   * - Per-cycle reference error, means removed, 200 cycles (mV rms, extracted)
+     - 0.349
+     - 0.399
+     - 0.309
      - 0.5
    * - Same error from the model, on the same bits (mV rms, model)
-     - 0.230
-     - 0.240
-     - 0.247
+     - 0.316
+     - 0.348
+     - 0.293
      -
-   * - Model against transistors on that error (%, model and extracted core)
-     - 6.4
-     - 4.5
-     - 3.4
+   * - Model against transistors on that error (%, model and extracted)
+     - 9.4
+     - 12.7
+     - 5.2
      - 20
-   * - SNDR at -6 dBFS, OSR 100, 2^16 cycles, ideal modulator baseline 78.5 dB (dB, model)
-     - 75.3
-     - 77.1
-     - 74.3
+   * - SNDR at -6 dBFS, OSR 100, mean noise power of 8 records of 2^16 cycles, ideal modulator 78.50 dB (dB, model)
+     - 78.52
+     - 78.14
+     - 77.99
      - 78 (stretch)
-   * - Same with the linear pulse spill also removed (mV rms, information, extracted core)
-     - 0.162
-     - 0.130
-     - 0.204
+   * - Same with the reference's folded wideband noise, a .noise estimate (dB, model)
+     - 77.67
+     - 77.60
+     - 77.18
+     -
+   * - Same error with the linear pulse spill also removed (mV rms, information, extracted)
+     - 0.078
+     - 0.124
+     - 0.045
      -
    * - Peak reference deviation during switching (mV)
-     - 0.90
-     - 0.99
-     - 0.87
+     - 0.65
+     - 0.59
+     - 0.73
      - 15
    * - Mean reference less bandgap input during switching (mV)
-     - 0.014
-     - 0.024
+     - 0.016
+     - 0.027
      - 0.004
      - +-10
-   * - Main-supply current, DAC load included (uA)
-     - 252
-     - 197 (1)
-     - 340 (1)
+   * - Main-supply current, DAC load and leg included (uA)
+     - 260
+     - 204 (1)
+     - 349 (1)
      - 400 at typical
-   * - vdig supply current, DAC slice and the bias's vdig logic (uA)
-     - 3.10
-     - 2.46 (1)
-     - 4.33 (1)
+   * - vdig supply current, DAC clock and master and the bias's vdig logic (uA)
+     - 3.18
+     - 2.56 (1)
+     - 4.28 (1)
      -
+   * - Main-supply current with ``en`` low, settled (uA)
+     - 0.049
+     - 0.004
+     - 0.084
+     - 0.1 (own)
    * - Untrimmed offset, mean +- 3 sigma of 50 samples (mV)
-     - -5.66 / +5.18
+     - -6.90 / +7.11
      -
      -
      - +-10
@@ -117,8 +129,8 @@ Main figures
      - 50 / 40
    * - BFVF loop, unity gain (MHz) and margin, no load / full load
      - 14.6, 66 deg / 16.4, 63 deg
-     - 9.5, 74 deg / 11.3, 71 deg
-     - 20.4, 59 deg / 22.1, 56 deg
+     - 9.6, 75 deg / 11.3, 71 deg
+     - 20.5, 59 deg / 22.1, 56 deg
      - 45 deg
    * - Error-amplifier loop, unity gain (MHz) and margin, no load / full load
      - 2.80, 86 deg / 2.80, 87 deg
@@ -126,8 +138,8 @@ Main figures
      - 3.34, 87 deg / 3.34, 87 deg
      - 45 deg
    * - Enable to vref within 1%, slower of two starts (us)
-     - 1.01
-     - 1.40
+     - 0.99
+     - 1.41
      - 0.71
      - 10
    * - Reference error after a 100 us supply ramp (%)
@@ -137,33 +149,33 @@ Main figures
      - 1
    * - Largest vref, start-up / supply ramps of 1, 10 and 100 us (V)
      - 1.200 / 1.201
-     - 1.200 / 1.202
+     - 1.200 / 1.201
      - 1.200 / 1.202
      - 1.32
    * - Largest hv gate-source voltage, start-up / ramps (V)
-     - 2.61 / 2.74
-     - 2.54 / 2.50
-     - 2.35 / 2.34
+     - 2.58 / 2.90
+     - 2.50 / 2.50
+     - 2.24 / 2.91
      - 3.3
    * - Largest hv gate-drain voltage, start-up / ramps (V)
-     - 3.015 / 3.000
-     - 2.525 / 2.507
-     - 3.612 / 3.601 (2)
+     - 3.011 / 2.897
+     - 2.546 / 2.500
+     - 3.608 (2) / 3.502
      - 3.6
    * - Largest hv drain-source voltage, start-up / ramps (V)
-     - 3.026 / 3.001
-     - 2.530 / 2.516
-     - 3.624 / 3.601 (2)
+     - 3.031 / 3.000
+     - 2.558 / 2.542
+     - 3.609 (2) / 3.502
      - 3.6
    * - Largest lv voltage, any pair of terminals, start-up / ramps (V)
-     - 1.36 / 1.28
-     - 1.28 / 1.24
-     - 1.45 / 1.39
+     - 1.38 / 1.35
+     - 1.40 / 1.37
+     - 1.45 / 1.36
      - 1.65
    * - Largest forward junction voltage, start-up / ramps (V)
-     - 0.16 / 0.11
-     - 0.20 / 0.16
-     - 0.13 / 0.10
+     - 0.24 / 0.22
+     - 0.29 / 0.21
+     - 0.14 / 0.12
      - 0.3
    * - Output noise, 100 Hz to 200 kHz, .noise estimate (uV rms)
      - 20.5
@@ -171,29 +183,99 @@ Main figures
      -
      - 40 (stretch, typical)
 
-Every figure of this table but the model's three rows is from the extracted core.
+Every figure of this table but the model's rows is from transistors, with the core and the
+DAC slice extracted, in ``signoff run signoff/rovref.toml`` of this revision.
 
 (1) Printed by the switching bench of the sign-off run, which judges the main-supply
 current at typical only. The vdig current has no limit and is printed beside it
 (``idig_ua``).
 
-(2) Missed. Nodes that sit at vdd while Rovref is off rise above it for a moment when the
-NMOS below them turns on, or when a 1 us supply ramp ends (``signoff/pending``).
+(2) Missed. Nodes parked at vdd or vss while Rovref is off are kicked past the rail for a
+moment when ``en`` rises or falls (``signoff/pending``).
 
 The stress figures cover every MOS of the top. Source and drain are taken by potential at
 each instant, since the extraction names either diffusion of a device as its source.
 
-The per-cycle error splits into the DAC's own linear pulse spill, which the row counts
-because it removes only the two means, and the rest. At typical the spill is
-sqrt(0.246^2 - 0.162^2) = 0.19 mV and the rest (recovery of vref between cycles, edge
-asymmetry, outer-loop wander and the run's numerical floor) 0.16 mV, both from the same
-switching run. With the schematic core of the first cut the two were 0.17 and 0.13 mV.
+Against the slice of the previous revision, the new slice with its complementary leg took
+the rest of the per-cycle error (the figure with the linear spill removed) from 0.162 to
+0.078 mV at typical, and the peak deviation from 0.90 to 0.65 mV, for 7.9 uA more supply
+current (251.7 to 259.6 uA). The per-cycle
+error itself rose from 0.246 to 0.349 mV, because the drawn slice's linear pulse spill,
+which the row counts since it removes only the two means, is larger: sqrt(0.349^2 -
+0.078^2) = 0.34 mV against 0.19 mV for the schematic slice of the first cut. The slice
+alone shows the same (0.364 mV, ``dac`` bench). A linear spill acts as a short FIR on the
+feedback and costs the modulator little, as the model's SNDR shows.
 
-The DAC's rising and falling switching instants differ by +3.2 ps at typical, -4.1 ps at
-slow_cold and +6.1 ps at fast_hot (``rise_minus_fall_ps`` of ``switching``), and its
-switch node edges are 15 to 30 ps. The mean charge of a 1 is 247 fC at typical, 227 fC at
-slow_cold and 270 fC at fast_hot, following the rppd sheet resistance. That is a gain
-error, which the ADC calibrates.
+The DAC's rising and falling switching instants differ by +0.9 ps at typical, +2.6 ps at
+slow_cold and -5.1 ps at fast_hot (``rise_minus_fall_ps`` of ``switching``). The mean
+charge of a 1 is 247 fC at typical, 227 fC at slow_cold and 271 fC at fast_hot, following
+the rppd sheet resistance. That is a gain error, which the ADC calibrates.
+
+DAC slice
+---------
+
+The slice retimes ``bit`` in a master latch on vdig and a slave latch on vref. Every stage
+from the clock edge to the switch runs on vref, with the data crossing into vref half a
+cycle before the edge, so both DAC edges scale alike with the reference level. The
+switch drives the 60 kohm DAC resistor (0.5 um wide rppd) into ``vg``. In the 0 cycles
+the complementary leg, driven in opposition from the slave through its own driver, draws
+the same current through a half-width switch and two units of the DAC resistor in series
+to vss, so its load stays off the driver that sets the DAC's edges.
+
+The ``dac`` bench runs the extracted slice alone for 240 cycles of the PRBS9, with vref
+from a bench source through 100 ohm and the decap's schematic, and ``vg`` at half the
+level. The figures below are from ``signoff run signoff/dac.toml`` of this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted slice)
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Per-cycle reference error, 1.2 V level (mV rms)
+     - 0.364
+     - 0.390
+     - 0.340
+     - 0.5
+   * - Per-cycle reference error, 0.9 V level (mV rms)
+     - 0.376
+     - 0.469
+     - 0.328
+     -
+   * - Rise less fall, 1.2 V level (ps)
+     - +0.9
+     - +2.9
+     - -5.1
+     - +-1.5 (own, missed)
+   * - Rise less fall, 0.9 V level (ps)
+     - -8.5
+     - -17.2
+     - -11.4
+     - +-1.5 (own, missed)
+   * - Mean charge of a 1, 1.2 V level (fC)
+     - 247
+     - 226
+     - 270
+     -
+   * - Current from vref, leg and logic included, 1.2 V level (uA)
+     - 13.0
+     - 12.1
+     - 14.1
+     -
+
+The rise-fall skew rows are missed. Both slave clocks come from one vref clock, but they
+differ by one inversion, so the DAC's rising path passes one more PMOS transition than
+its falling path, and their ratio moves with the level, process and temperature. The
+attempts are in ``doc/failures.rst``. At the crossings the skew spans -6.4 to +7.6 ps at
+1.2 V and -29 to +13 ps at 0.9 V (``doc/crossings.rst``).
+
+A mismatch run of the ``dac`` bench (``signoff sim signoff/dac.toml dac --corner typical
+--at level=1.2 --samples 20``, fixed seeds) gave a skew mean of +0.05 ps and a sigma of
+5.64 ps (-8.0 to +11.1 ps over the 20 samples), so 3 sigma is 17 ps. It ran on the slice
+before the low-reference clamps on ``ri1`` and ``mr`` were added, whose drains add about
+0.5 fF to nodes that both edges share. The per-cycle error spread from 0.357 to 0.399 mV.
 
 Per-cycle model
 ---------------
@@ -237,37 +319,43 @@ in either comparison. It is fitted and kept for runs with a supply disturbance.
      - slow_cold
      - fast_hot
    * - Largest |Z|, at (ohm, MHz)
-     - 112.9, 17.8
-     - 132.4, 10.0
-     - 109.8, 25.1
+     - 110.6, 18.8
+     - 125.3, 11.9
+     - 109.3, 26.6
    * - Worst error of the Z fit (%)
-     - 0.57
-     - 0.16
-     - 0.90
+     - 0.48
+     - 0.18
+     - 0.88
    * - Least damped closed-loop pole pair (MHz, Q)
-     - 27.0, 1.19
-     - 22.1, 0.79
-     - 31.6, 1.47
+     - 27.2, 1.21
+     - 22.8, 0.88
+     - 32.0, 1.51
    * - H fit: PSRR at DC / 200 kHz (dB), worst error relative to the largest value (%)
-     - 114.6 / 61.5, 6.1
-     - 104.1 / 55.0, 12.5
-     - 132.2 / 63.5, 11.9
+     - 114.6 / 61.5, 7.5
+     - 104.1 / 54.9, 11.6
+     - 132.1 / 63.8, 11.6
    * - Settled reference less bandgap input (mV)
      - 0.016
      - 0.026
      - 0.005
    * - DAC conductance (uS)
      - 16.53
-     - 15.17
-     - 18.08
+     - 15.18
+     - 18.07
    * - Clock edge to switching instant, rise less fall (ps)
-     - 315, +3.2
-     - 492, -4.1
-     - 229, +6.1
-   * - Charge drawn from vref at a rising / falling edge (fC)
-     - 7.39 / -1.62
-     - 6.32 / -1.56
-     - 8.32 / -1.67
+     - 460, +0.9
+     - 595, +2.6
+     - 365, -5.1
+   * - Charge drawn from vref at a rising / falling edge, leg included (fC)
+     - 7.85 / 6.50
+     - 7.85 / 6.07
+     - 7.01 / 7.94
+   * - Reference noise averaged over a cycle, per cycle / in band (uV rms)
+     - 153.7 / 19.4
+     - 142.2 / 17.0
+     - 165.7 / 22.0
+
+The falling edge now draws charge too, because it turns the complementary leg on.
 
 .. list-table:: Model against transistors, same corner and bits (sign-off run)
    :header-rows: 1
@@ -276,22 +364,22 @@ in either comparison. It is fitted and kept for runs with a supply disturbance.
      - typical
      - slow_cold
      - fast_hot
-   * - Per-cycle error, extracted core (mV rms)
-     - 0.246
-     - 0.251
-     - 0.256
+   * - Per-cycle error, extracted (mV rms)
+     - 0.349
+     - 0.399
+     - 0.309
    * - Per-cycle error, model (mV rms)
-     - 0.230
-     - 0.240
-     - 0.247
+     - 0.316
+     - 0.348
+     - 0.293
    * - ``agreement_pct``, limit 20
-     - 6.4
-     - 4.5
-     - 3.4
+     - 9.4
+     - 12.7
+     - 5.2
    * - Cycle-by-cycle difference, rms over the 200 cycles, of the transistors' rms (%)
-     - 8.0
-     - 10.3
-     - 3.8
+     - 13.6
+     - 17.5
+     - 8.7
 
 The cycle-by-cycle difference shows that the model matches the error cycle by cycle and
 not only its rms. The histogram below overlays the two sets of 200 cycles.
@@ -300,25 +388,88 @@ For ``sndr_db`` the same model, stepped one bit at a time, gives the charge fed 
 an ideal 1-bit modulator with NTF (1 - z^-1)^2 at OSR 100: a -6 dBFS tone near 67 kHz,
 2^16 cycles, a periodic Hann window and a fixed-seed dither of 1e-3 at the quantizer.
 Each edge's spill into the window before it is counted in the edge's own cycle, so the
-loop stays causal. The ideal modulator reaches only 78.5 dB on the same input, which
-leaves 0.5 dB for the reference under the stretch row's 78 dB, and the reference costs
-1.3 to 4.2 dB. The stretch row is missed at every corner and gates nothing.
+loop stays causal. A record's SNDR moves by about 1 dB with the dither seed once the
+feedback is not ideal, so each figure is the mean noise power of eight records with fixed,
+distinct seeds (powers averaged, not dB), and the ideal baseline is taken the same way.
 
-A 1-bit modulator's bit pattern changes wholesale with the last digits of its feedback, so
-the SNDR of one record is an estimate with a spread of about 0.1 dB. A clean-clone run
-with numpy 2.5.5 and scipy 1.18.1, whose fits differ from those of numpy 2.4.6 and
-scipy 1.17.1 in the sixth digit, gave 75.31, 77.03 and 74.35 dB at the three corners.
-``requirements.txt`` therefore pins the versions.
+.. list-table:: SNDR terms, before and after the complementary leg (sign-off run)
+   :header-rows: 1
 
-``make long-record`` repeats this with 2^18 cycles from the parameters that the model
-bench saved. Its run on the parameters of ``signoff sim signoff/rovref.toml model``
-(the same code and netlists as the sign-off run) gave 78.35 dB for the ideal modulator,
-75.38 dB at typical, 77.57 dB at slow_cold and 74.53 dB at fast_hot, within 0.5 dB of
-the 2^16 figures.
+   * - SNDR, mean noise power of 8 records (dB)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Ideal modulator (``sndr_ideal_db``)
+     - 78.50
+     - 78.50
+     - 78.50
+   * - Slice of the previous revision, review's 8-record mean
+     - 75.7
+     - 77.9
+     - 74.6
+   * - Model, droop only, no edge terms (``sndr_droop_db``)
+     - 79.06
+     - 78.87
+     - 78.62
+   * - Model (``sndr_db``, the stretch row)
+     - 78.52
+     - 78.14
+     - 77.99
+   * - Lowest to highest record of ``sndr_db``
+     - 77.62 to 80.00
+     - 77.81 to 79.25
+     - 77.03 to 79.38
+   * - Model with the folded reference noise (``sndr_noise_db``)
+     - 77.67
+     - 77.60
+     - 77.18
+
+The first row after the baseline is the figure that a review of the previous revision
+took from that sign-off run's saved parameters with the same averaging. Below about
+0.8 dB the eight-record mean cannot tell terms apart: the droop-only figure lands above
+the ideal one, although its in-band error power adds to the ideal's. The stretch row is met
+at typical and slow_cold and missed by 0.01 dB at fast_hot, within that spread.
+
+The reference's wideband noise is multiplied by the bitstream and folds into the band. The
+model adds it as a seeded per-cycle term on the 1 cycles, sized from a ``.noise`` run of
+vref with the DAC parked at each state from 100 Hz to 1 GHz, averaged over the cycle's
+window (``benches/model_noise.sp``). ``sndr_noise_db`` is therefore an estimate from
+``.noise``. It costs 0.5 to 0.8 dB.
+
+The model's SNDR against a rise-fall skew added to the DAC's own (+1.3 ps at typical), from
+the typical run's saved parameters (``python3 -m rovref.model
+build/signoff/rovref/spec/model/typical/model_parameters.json --skew-ps=-17,-11,-6,6,11,17``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added skew (ps)
+     - -17
+     - -11
+     - -6
+     - 0
+     - +6
+     - +11
+     - +17
+   * - ``sndr_db`` (dB, model)
+     - 74.5
+     - 76.6
+     - 78.0
+     - 78.5
+     - 77.6
+     - 75.7
+     - 73.6
+
+The mismatch run's 3 sigma of 17 ps (section DAC slice) costs 4.0 to 4.9 dB at typical,
+so the skew's spread, not its value at the corners, limits the SNDR of a real slice.
+
+``make long-record`` repeats the model through the modulator with 2^18 cycles from the
+parameters that a model-bench run saved. The spectrum below is from the previous
+revision's run and was not repeated.
 
 .. image:: sndr_spectrum.png
 
-The reference error shows as a floor near -125 dBFS in band and a second harmonic, where
+In that spectrum the reference error shows as a floor near -125 dBFS in band and a second harmonic, where
 the ideal modulator's noise falls away below 100 kHz.
 
 Planted faults
@@ -347,7 +498,8 @@ the fault.
 
 The decap fault moves the model's parameters. ``signoff sim signoff/rovref.toml model
 --corner typical`` on a copy with the patch applied gave the figures below, beside those
-of the design.
+of the design. Both columns are from the previous revision, with the DAC slice as a
+schematic and single-record SNDR, and were not repeated.
 
 .. list-table:: Model figures at typical, with and without the decap fault
    :header-rows: 1
@@ -386,14 +538,27 @@ Layout
 
 .. image:: layout.png
 
-The core is 23001 um2 (OTA half 108 x 73 um on the left, BFVF half 84.65 x 78.5 um on the
+The core is 23507 um2 (OTA half 108 x 73 um on the left, BFVF half 84.65 x 78.5 um on the
 right, joined by metal3 buses above them). The input pair is drawn as two rows of eight
 5 um fingers, AABBBBAA over BBAAAABB with a dummy at each end, in one n-well on ``tail``. The red
 cross marks the common centroid of XM1 and XM2. RE and its eight replica resistors, each
 two 71 um strips, are one array of 1 um wide rppd strips with a dummy at each end.
 ``signoff run signoff/core.toml`` of this revision reports no DRC violation, an LVS match and
-``pm_bfvf`` of 56.3 to 74.5 deg on the extracted core. The picture is written by
-``doc/layout_plot.py`` from ``build/layout/rovref_core.gds``.
+``pm_bfvf`` of 56.3 to 74.5 deg on the extracted core.
+
+.. image:: layout_dac.png
+
+The DAC slice is 5571 um2, drawn by ``layout/rovref_dac.tcl``. The picture shows it
+whole and turned at the top, and its device rows enlarged below. The devices stand in
+one row, each NMOS under its PMOS, with the vdig n-well of the master and clock buffers
+apart from the vref n-well of the slave, drivers, switches and leg. Straight metal2
+tracks in the channel join them. The DAC resistor and the leg's two units are 118 um
+strips of 0.5 um rppd side by side, the DAC resistor between the two leg units, with a
+shorted dummy at each end. ``signoff run signoff/dac.toml`` of this revision reports no
+DRC violation and an LVS match.
+
+The pictures are written by ``doc/layout_plot.py`` (``make plots``) from
+``build/layout/rovref_core.gds`` and ``build/layout/rovref_dac.gds``.
 
 Curves
 ------
@@ -401,21 +566,21 @@ Curves
 .. image:: switching_typical.png
 
 vref and the DAC current over ten cycles of the PRBS9 bitstream at typical (switching
-bench, extracted core).
+bench, extracted core and DAC).
 
 .. image:: loop.png
 
 Loop gain and phase of the BFVF and error-amplifier loops at typical, at no load and full
-load (loop bench, extracted core).
+load (loop bench, extracted core and DAC).
 
 .. image:: psrr.png
 
-Rejection from vdd to vref with the DAC at full load (psrr bench, extracted core).
+Rejection from vdd to vref with the DAC at full load (psrr bench, extracted core and DAC).
 
 .. image:: impedance.png
 
 Closed-loop output impedance at vref, decap included, the mean of the two parked DAC
-states, with the model's fit dotted (model bench, extracted core and model).
+states, with the model's fit dotted (model bench, extracted core and DAC, and model).
 
 .. image:: model_histogram.png
 
@@ -424,12 +589,12 @@ Per-cycle error of the 200 measured cycles, transistors and model (model bench).
 .. image:: startup.png
 
 vref after ``en`` rises at full supply, falls and rises again, with the DAC parked at full
-load (startup bench, extracted core).
+load (startup bench, extracted core and DAC).
 
 .. image:: ramp.png
 
 vref during the 1 us and the 100 us supply ramp with ``en`` high and the DAC parked with
-``bit`` low (ramp bench, extracted core).
+``bit`` low (ramp bench, extracted core and DAC).
 
 The plots are written by ``doc/plots.py`` from the sign-off run's folders (``make
 plots``), and the spectrum by ``make long-record``.
@@ -437,9 +602,13 @@ plots``), and the spectrum by ``make long-record``.
 Not covered yet
 ---------------
 
-- The stretch SNDR row is missed at every corner (74.3 to 77.1 dB against 78 dB, with the
-  ideal modulator at 78.5 dB).
-- The rows run with the extracted core, but the bias, DAC slice and decoupling capacitor
-  stay schematics, so signoff words every row "on the schematic".
+- The DAC's rise-fall skew rows (own, +-1.5 ps at 1.2 and 0.9 V) are missed at every
+  corner, and the skew's mismatch sigma of 5.6 ps is larger than any corner's figure.
+- The hv gate-drain and drain-source start-up rows are missed by 8 mV at fast_hot.
+- The rows run with the extracted core and DAC slice, but the bias and decoupling
+  capacitor stay schematics, so signoff words every row "on the schematic".
 - The noise is a ``.noise`` estimate at a parked DAC state. ngspice has no periodic noise
-  analysis and its devices are silent in transient.
+  analysis and its devices are silent in transient. The folded wideband noise enters the
+  model's ``sndr_noise_db`` the same way.
+- The standby mode and the programmable reference level are not built. The DAC bench
+  already runs at the 0.9 V level.

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. Each
 finding below came with a failing case worked by hand, and the plan was fixed before the
 circuits were drawn. A second review of the plan added cases 9 and 10, and a review of the
-first cut, by simulation of the landed design, added cases 11 to 13. The last column names
-the run or test of this project that covers each case.
+first cut, by simulation of the landed design, added cases 11 to 13. A review of the drawn
+core and the model added cases 14 to 17, and a review of the amended plan cases 18 to 23,
+of which 18, 20 and 22 belong to the standby and level modes that are not built yet. The
+last column names the run or test of this project that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +132,60 @@ the run or test of this project that covers each case.
        ``hint`` parameter of its corner, and the sign-off corners by vdig.
      - ``make nodesets``; ``loop`` at every crossing (``doc/crossings.rst``);
        ``tests/test_nodeset.py``.
+   * - 14
+     - Data-dependent droop. The closed-loop output impedance is 60 to 110 ohm from 1 to
+       20 MHz, so the outer loop removes each 10 uA step over two to three cycles and a
+       1 cycle's charge depends on the bits before it. The model lost 2.8 dB of SNDR at
+       typical and 4 dB at fast_hot.
+     - medium
+     - A complementary leg in ``rovref_dac`` draws the DAC resistor's current from vref in
+       the 0 cycles, through a half-width switch and two resistor units in series.
+     - ``switching`` (``ref_error``, ``peak_deviation``, ``idd``) and ``model`` on the
+       extracted core and DAC; ``dac`` on the extracted slice (``ref_error``).
+   * - 15
+     - Rise-fall skew of the DAC. +3.2 ps at typical and +6.1 ps at fast_hot cost 1.3 and
+       2.5 dB of SNDR, and a mismatch sigma of about 5 ps spreads the typical SNDR from
+       78.0 to 73.1 dB. The per-cycle row barely sees it.
+     - medium
+     - Every stage from the clock edge to the switch runs on vref. The skew rows are not
+       met (see doc/failures.rst), and the datasheet gives the SNDR at the mismatch run's
+       3-sigma skew.
+     - Own rows ``skew`` and ``skew_low_level`` of the ``dac`` bench (pending, out of
+       reach), the ``dac`` mismatch run and the model's SNDR against skew in the datasheet.
+   * - 16
+     - Crossings not run. At ff, -40 C, 3.6 V the loop bench at full load found no
+       operating point, and start-up gave the worst stress seen.
+     - low
+     - Four crossings added, two of them with vdig against the process.
+     - ``make crossings``, with ``dac`` at every crossing (``doc/crossings.rst``).
+   * - 17
+     - Budget premise. A white per-cycle error of 0.25 mV rms already costs 2 dB in the
+       project's modulator, so the per-cycle row does not protect the SNDR row, and the
+       reference's wideband noise, folded into the band by the bitstream, escapes the
+       noise row's 200 kHz band.
+     - low
+     - The model's SNDR averages eight seeded records and adds a per-cycle noise term
+       sized from .noise of vref up to 200 MHz.
+     - ``model`` prints ``sndr_db``, ``sndr_ideal_db`` and ``sndr_noise_db`` at every
+       corner; ``tests/test_reference_noise.py``.
+   * - 19
+     - Off current. With ``en`` low the design drew 11 to 25 uA, because the Cc
+       precharge followers ran and fed the pair and the mirror while ``sense`` sat at
+       0 V.
+     - high
+     - The precharge stack runs from a copy of the bias core current, so it stops with
+       ``en``.
+     - Own row ``off_ua`` of ``startup`` (0.1 uA at every corner).
+   * - 21
+     - DAC skew against the level. +2.9 ps at 1.2 V went to +26.9 ps at 0.9 V, because the
+       switch PMOS's edge ran on vref and its NMOS's on vdig.
+     - medium
+     - The switch's drivers and the slave latch run on vref, so both edges scale with the
+       level.
+     - ``dac`` at 1.2 and 0.9 V (``skew``, ``skew_low_level``).
+   * - 23
+     - No-load point with the leg. ``bit`` low draws 10 uA through the leg, so the loop
+       bench's load = 0 point had a load.
+     - low
+     - At load = 0 the loop bench holds ``bit`` high with ``vg`` at the reference level.
+     - ``loop`` prints ``dac_ua`` (0 at load = 0).

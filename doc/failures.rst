@@ -75,6 +75,31 @@ Bias
   the receiving blocks were designed for. A plain rppd beta multiplier cannot do better
   (rppd corners alone move it -14% to +18%). Not fixed in the first cut; the loop and
   switching figures are taken with this spread.
+- With ``en`` low the design drew 11 to 25 uA. The Cc precharge followers and their
+  replica stack ran from a pull-up on vdd and, with ``sense`` at 0 V, fed the pair and the
+  mirror. Fixed by running the stack from a copy of the bias core current (``ibp_pre``),
+  which stops with ``en``. The bias's own floor diodes were made smaller and its bleed
+  longer (40 nA), which leaves 0.05 uA at typical.
+- The hv gate-drain and drain-source rows missed at fast_hot by 12 and 24 mV in start-up
+  and by 1.2 mV after a 1 us ramp. Every failing device has one terminal parked at vdd
+  and one at vss while off, and the node at vdd is lifted by the Miller charge of a gate
+  that rises, or the node at vss pulled down. Three attempts at fast_hot:
+
+  - Cascodes on vdig above the shifter pull-downs, with the 37 fF moved to their inner
+    nodes, so the shifter drains no longer sit at vdd below a moving gate. Start-up
+    3.613 / 3.616 V, ramps 3.457 V (met). Kept.
+  - On top of that, a fast ``pd`` copy for the shifter and a weak ``pd`` driver for the
+    core. ``pd_p`` then released the BFVF replica gates about 50 ns before ``pd`` let
+    ``ibp_bfvf`` up, which lifted ``b3`` to 3.662 V. Dropped.
+  - The cascodes and a weak ``pd`` driver for both (40 to 70 ns edges). Start-up 3.608 /
+    3.608 V, now from ``nb`` and ``nbo`` pulled 8 mV below vss by the ``enb`` edge
+    through XNoff and XNooff, and ``g`` 6.8 mV above vdd when ``en`` falls. Kept. The
+    start-up rows stay missed by 8 mV.
+- With the smaller floor diodes of the off-current fix, a 1 us supply ramp at ss, -40 C,
+  3.6 V put 3.47 V on the gate of the shifter cascode XPca, because the diodes charge the
+  floor's 150 fF too slowly. The floor capacitor to vdd gave 2.95 V but forward-biased a
+  junction by 0.67 V, and a quarter of the capacitor gave 3.36 V. Not fixed; it is a miss
+  at one crossing (``doc/crossings.rst``).
 
 DAC
 ---
@@ -89,6 +114,37 @@ DAC
   ``sw`` driven by a vdig inverter of vref, so the DAC needs no power-down input.
 - The operating point can leave the flip-flop inconsistent with ``bit`` at slow_cold and
   fast_hot. Every bench therefore sets the state before it reads the DAC current.
+- The reference's droop depended on the data, because the DAC resistor loaded vref only
+  in the 1 cycles. Fixed with the complementary leg, which draws the same 10 uA in the
+  0 cycles through a half-width switch and two resistor units in series.
+- Skew of +2.9 ps at the 1.2 V level and +26.9 ps at 0.9 V (typical, schematic) in the
+  slice as first landed. The switch PMOS's edge ran on vref and its NMOS's on vdig, so
+  the two edges scaled differently with the level. Every stage from the clock edge to
+  the switch was moved onto vref, with data crossing from the vdig master half a cycle
+  before the edge.
+- A cross-coupled level-shifting pair into vref gave +8.5 / -36 ps (1.2 / 0.9 V, typical,
+  schematic). Its two edges take different paths through the pair.
+- A transmission-gate slave on vref gave -0.2 / +9.2 ps. The gate passes a rising edge on
+  its PMOS alone above vref - Vtn, which slows it at the lower level.
+- A clocked-inverter slave gave -5.5 / -27.9 ps. Its PMOS clock came one inverter after
+  its NMOS clock, and that inverter's delay grows as the level falls.
+- Matching the two slave clocks with a weak one-stage rclkp path gave +4.1 / -4.0 ps at
+  typical on the schematic, +2.6 / -20.1 ps at slow_cold and +0.2 / -0.7 ps at fast_hot.
+  Drawn, the 3.4 fF of wire on rclkp slowed the weak stage, and the extracted slice gave
+  -67 ps and 0.85 mV of ``ref_error`` at typical. Fixed by sizing the rclkp stage for its
+  wire (0.5 / 0.7 um), which gave 0.36 mV at typical.
+- ``ri1`` rose 0.32 V above the vref well at ss, -40 C with vdig at 1.32 V, while
+  Rovref was off. It kept the charge it held when vref fell, and the next clock edge
+  lifted it through the gate-drain charge of its inverter. Fixed with vlow clamps on
+  ``ri1`` and ``mr``, the two vref nodes driven from vdig gates. ``ri2``, which is left
+  charged the same way, still reaches 0.307 V there (startup_junction, a crossing).
+- With that sizing, and the two low-reference clamps added later on ``ri1`` and ``mr``,
+  the extracted skew is +0.9, +2.9 and -5.1 ps at the 1.2 V level and -8.5, -17.2 and
+  -11.4 ps at 0.9 V (typical, slow_cold, fast_hot). Not fixed. An
+  inverter's rising output is made by a PMOS and its falling output by an NMOS, and the
+  two slave clocks differ by one inversion, so the DAC's rising path has one more PMOS
+  transition than its falling path. Their ratio moves with the level, temperature and
+  process, and the skew with it.
 
 Benches
 -------
@@ -153,4 +209,9 @@ Whole circuit
   kick (see Bias). Nodes that sit at vdd while off still rise 1 to 20 mV above it for a
   moment when the NMOS below them turns on (the gate's own Miller kick) or when a
   1 us supply ramp ends, so the hv rows at 3.6 V are missed by that much at fast_hot.
-  Not fixed; listed as open.
+  See Bias for the three attempts that followed.
+- With the extracted DAC slice and the new bias, several parked benches stopped at
+  slow_cold and two crossings: the operating point of ``psrr`` and of ``startup`` (with
+  ``en`` low at ss, -40 C, vdig 1.32 V) ended in NaN, and 10 us ramps stopped at the hold
+  release with 'timestep too small'. Every parked bench now sets ``rshunt`` to 1 Tohm,
+  ``startup`` limits its step to 2 ns and ``ramp`` to 10 ns.

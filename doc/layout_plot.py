@@ -1,6 +1,8 @@
-"""Core layout picture with the input pair's centroid marked: $PYTHON_EXE doc/layout_plot.py GDS PNG"""
+"""Layout pictures: $PYTHON_EXE doc/layout_plot.py core|dac GDS PNG"""
 
+import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -10,34 +12,62 @@ PAIR_CENTROID_UM = (14.18, 26.72)
 MARK_LAYER = (255, 0)
 MARK_UM = 6.0
 
+# The DAC's device rows and resistor ends lie below this height; the strips run on above it
+ROWS_TOP_UM = 14.0
+MAGNIFY = 2.7
+GAP_UM = 6.0
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: layout_plot.py GDS PNG", file=sys.stderr)
-        return 2
-    layout = db.Layout()
-    layout.read(argv[1])
-    top = layout.top_cell()
+
+def core_sheet(layout, top):
+    """The core with a cross on the input pair's centroid."""
     mark = layout.layer(*MARK_LAYER)
     x, y = (round(value / layout.dbu) for value in PAIR_CENTROID_UM)
     half = round(MARK_UM / 2 / layout.dbu)
     width = round(0.6 / layout.dbu)
     top.shapes(mark).insert(db.Box(x - half, y - width, x + half, y + width))
     top.shapes(mark).insert(db.Box(x - width, y - half, x + width, y + half))
-    marked = argv[2] + ".gds"
-    layout.write(marked)
+    return top, (900, 560)
+
+
+def dac_sheet(layout, top):
+    """The whole slice turned a quarter left, and its device rows clipped and enlarged below."""
+    whole = top.dbbox()
+    rows = layout.clip(top.cell_index(), db.DBox(whole.left, whole.bottom, whole.right, ROWS_TOP_UM))
+    sheet = layout.create_cell("sheet")
+    sheet.insert(db.DCellInstArray(top.cell_index(), db.DCplxTrans(1, 90, False, whole.top, GAP_UM)))
+    shift_y = -(ROWS_TOP_UM - whole.bottom) * MAGNIFY
+    sheet.insert(db.DCellInstArray(rows, db.DCplxTrans(MAGNIFY, 0, False, -whole.left * MAGNIFY, shift_y)))
+    return sheet, (1000, 760)
+
+
+def main(argv):
+    sheets = {"core": core_sheet, "dac": dac_sheet}
+    if len(argv) != 4 or argv[1] not in sheets:
+        print("usage: layout_plot.py core|dac GDS PNG", file=sys.stderr)
+        return 2
+    layout = db.Layout()
+    layout.read(argv[2])
+    sheet, size = sheets[argv[1]](layout, layout.top_cell())
+    handle, drawn = tempfile.mkstemp(suffix=".gds")
+    os.close(handle)
+    layout.write(drawn)
 
     view = lay.LayoutView()
-    view.load_layout(marked, True)
+    view.load_layout(drawn, True)
+    view.select_cell(layout.cell(sheet.name).cell_index(), 0)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
+    # one ruler would be wrong for one of the DAC's two scales
+    view.set_config("grid-show-ruler", "false")
+    view.set_config("grid-visible", "false")
     for properties in view.each_layer():
         if properties.source_layer == MARK_LAYER[0]:
             properties.fill_color = properties.frame_color = 0xff0000
             properties.dither_pattern = 0
             properties.width = 3
     view.zoom_fit()
-    view.save_image(argv[2], 900, 560)
+    view.save_image(argv[3], *size)
+    os.remove(drawn)
     return 0
 
 

@@ -15,7 +15,7 @@ from rovref import measure, rawfile  # noqa: E402
 from rovref.model import Rational  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
-SOURCE = "extracted core, bias, DAC and decap as schematics"
+SOURCE = "extracted core and DAC, bias and decap as schematics"
 
 
 def save(figure, out, name):

@@ -1,4 +1,4 @@
-"""Results table of the README from a sign-off run: python3 doc/results.py build/signoff/rovref"""
+"""Results table of the README from a sign-off run: python3 doc/results.py build/signoff/NAME"""
 
 import csv
 import os
@@ -39,6 +39,7 @@ def statuses(run):
 
 def main():
     run = sys.argv[1]
+    config = os.path.join("signoff", os.path.basename(os.path.normpath(run)) + ".toml")
     status = statuses(run)
     values = {}
     with open(os.path.join(run, "spec", "values.csv")) as handle:
@@ -46,7 +47,7 @@ def main():
             values.setdefault(entry["row"], []).append(entry)
     print("| Row | Kind | Limit | typical | slow_cold | fast_hot | Status (signoff) |")
     print("|---|---|---|---|---|---|---|")
-    for row, kind in rows("signoff/rovref.toml"):
+    for row, kind in rows(config):
         found = values.get(row["name"], [])
         cells = []
         for corner in CORNERS:

@@ -39,6 +39,7 @@ set nets {
     out      2 out       {xbfvf out}
     ibn_bfvf 1 ibn_bfvf  {xbfvf ibn}
     ibp_bfvf 1 ibp_bfvf  {xbfvf ibp}
+    ibp_pre  1 ibp_pre   {xota ipre}
 }
 
 proc snap {value} {

@@ -358,13 +358,14 @@ proc draw_rovref_ota {} {
         }
         hwire metal3 $ypdp 38.0 44.4 0.5
 
-        # PRECHARGE PULL-UP
+        # PRECHARGE SWITCH
         # The 0.3 um device has 0.2 um drain and source pads with its gate
         # straps 0.2 um away, so the pads grow outwards and carry the via2 there.
+        # Its source is ipre and its ring reaches vdd through the shared n-well.
         lassign [label_at mpu G] xg yg
         lassign [label_at mpu D] xd ypu
         lassign [label_at mpu S] xs
-        rect metal1 $xs [expr {$ypu - 0.1}] [expr {$xs + 0.61}] [expr {$ypu + 0.1}]
+        rect metal1 [expr {$xs - 0.05}] [expr {$ypu - 0.2}] [expr {$xs + 0.2}] [expr {$ypu + 0.2}]
         rect metal1 [expr {$xd - 0.2}] [expr {$ypu - 0.2}] [expr {$xd + 0.05}] [expr {$ypu + 0.2}]
         rect metal2 [expr {$xd - 0.5}] [expr {$ypu - 0.145}] [expr {$xd + 0.1}] [expr {$ypu + 0.145}]
         rect metal2 [expr {$xs - 0.1}] [expr {$ypu - 0.145}] [expr {$xs + 0.5}] [expr {$ypu + 0.145}]
@@ -402,7 +403,7 @@ proc draw_rovref_ota {} {
         # A vertical is metal4 at x through its points, with a via3 at each point
         # except those tagged via4 (cap straps), and ends on its net's metal3 trunk.
         set trunk {tail 38.5 inp 39.9 inn 41.3 pd 42.7 pd_p 44.1 \
-            vss 48.3 vdd 51.1 ibn 52.5 out 53.9 cz 55.3}
+            vss 48.3 vdd 51.1 ibn 52.5 out 53.9 cz 55.3 ipre 56.7}
         set ytaillink 15.5
         set yvrlink 16.5
         lassign $rows(a) ysa yda yga
@@ -422,6 +423,7 @@ proc draw_rovref_ota {} {
             out [list 60.5 $ydb $yda $ytail] \
             cz [list $xrz2 $yrz] \
             pd [list $xpdv $ypd] \
+            ipre [list $xpus $ypu] \
             cz [list 15.6 [list $ycz via4]] \
             out [list 45.0 {63.8 via4}] \
             ibn [list 74.85 [list $yibncap via4]] \
@@ -444,7 +446,7 @@ proc draw_rovref_ota {} {
         }
 
         # Local stubs to the vdd bus and the ibn line
-        foreach {x y} [list $xpus $ypu {*}[label_at mpb S]] {
+        foreach {x y} [label_at mpb S] {
             vwire metal4 $x $y $yvdd 0.36
             via via3 $x $yvdd
         }
@@ -474,7 +476,7 @@ proc draw_rovref_ota {} {
 
         # PINS
         set top 73.0
-        set pads {vdd 5.0 vss 10.0 inp 20.0 inn 25.0 out 30.0 ibn 35.0 pd 40.0 pd_p 45.0}
+        set pads {vdd 5.0 vss 10.0 inp 20.0 inn 25.0 out 30.0 ibn 35.0 ipre 50.0 pd 40.0 pd_p 45.0}
         set pins [dict create]
         set index 1
         dict for {port x} $pads {

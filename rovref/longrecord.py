@@ -9,11 +9,8 @@ import sys
 import numpy as np
 
 from rovref import modulator
-from rovref.model import ModelError, ReferenceModel, modulator_feedback
+from rovref.model import OSR, SEEDS, ModelError, ReferenceModel, ReferenceNoise, sndr_of, sndr_records
 from rovref.prbs import PERIOD
-
-OSR = 100
-TONE_DBFS = -6
 
 
 def corner_folders(run):
@@ -24,12 +21,28 @@ def corner_folders(run):
     return found
 
 
-def load(folder):
+def parameters(folder):
     with open(os.path.join(folder, "model_parameters.json")) as handle:
         try:
-            return ReferenceModel.from_dict(json.load(handle))
+            return json.load(handle)
         except json.JSONDecodeError as error:
             raise ModelError(f"{folder}: {error}") from None
+
+
+def load(folder):
+    return ReferenceModel.from_dict(parameters(folder))
+
+
+def load_noise(folder):
+    """The reference noise that the bench saved, or None from a bench run without it."""
+    values = parameters(folder).get("reference_noise")
+    return ReferenceNoise.from_dict(values) if values is not None else None
+
+
+def summary(name, records, tone_bin):
+    """Mean tone power over mean noise power of the records, with the lowest and highest record."""
+    sndr = sndr_of(records, tone_bin)
+    return f"{name} = {sndr.mean:.2f} ({sndr.lowest:.2f} to {sndr.highest:.2f})", sndr.mean
 
 
 def dbfs(outputs):
@@ -65,16 +78,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folders = corner_folders(args.run)
-        tone, tone_bin = modulator.sine(args.points, OSR, TONE_DBFS)
-        ideal = modulator.modulate(tone)
-        spectra = {f"ideal, {modulator.sndr_db(ideal, OSR, tone_bin):.1f} dB": ideal}
-        print(f"ideal: sndr_db = {modulator.sndr_db(ideal, OSR, tone_bin):.2f}")
+        ideal, tone_bin = sndr_records(points=args.points)
+        text, mean = summary("sndr_db", ideal, tone_bin)
+        print(f"ideal: {text} over {len(SEEDS)} records")
+        spectra = {f"ideal, {mean:.1f} dB": ideal[0]}
         for folder in folders:
             corner = os.path.basename(folder)
-            outputs = modulator.modulate(tone, feedback=modulator_feedback(load(folder)))
-            sndr = modulator.sndr_db(outputs, OSR, tone_bin)
-            print(f"{corner}: sndr_db = {sndr:.2f}")
-            spectra[f"{corner}, {sndr:.1f} dB"] = outputs
+            model = load(folder)
+            records, _ = sndr_records(model, points=args.points)
+            text, mean = summary("sndr_db", records, tone_bin)
+            noise = load_noise(folder)
+            if noise is not None:
+                text += ", " + summary("sndr_noise_db", sndr_records(model, noise, args.points)[0], tone_bin)[0]
+            print(f"{corner}: {text}")
+            spectra[f"{corner}, {mean:.1f} dB"] = records[0]
     except (ModelError, modulator.ModulatorError, OSError) as error:
         print(f"longrecord: {error}", file=sys.stderr)
         return 1

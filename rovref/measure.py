@@ -11,6 +11,7 @@ from rovref.prbs import prbs9
 
 COLUMNS = ("time", "clk", "idac", "vref", "vbg", "idd", "idig")
 IDEAL_CHARGE = 250e-15     # 10 uA for one 25 ns cycle
+NOMINAL_SWING = 0.6        # vref less vg at the 1.2 V level
 CHARGE_TOLERANCE = 0.20
 LATENCIES = range(0, 4)
 
@@ -144,22 +145,31 @@ def cycle_charges(waves, warmup, cycles):
     }
 
 
-def bit_means(charge, bits):
+def bit_means(charge, bits, ideal=IDEAL_CHARGE):
     """Mean charge of a 1 and of a 0, each within its tolerance of the ideal."""
     ones = bits == 1
     mean_one = float(np.mean(charge[ones]))
     mean_zero = float(np.mean(charge[~ones]))
     for name, value in (("1", mean_one), ("0", -mean_zero)):
-        if abs(value - IDEAL_CHARGE) > CHARGE_TOLERANCE * IDEAL_CHARGE:
-            raise MeasureError(f"mean charge of a {name} is {value * 1e15:.1f} fC, ideal 250 fC")
+        if abs(value - ideal) > CHARGE_TOLERANCE * ideal:
+            raise MeasureError(f"mean charge of a {name} is {value * 1e15:.1f} fC, ideal {ideal * 1e15:.1f} fC")
     return mean_one, mean_zero
+
+
+def ideal_charge(vref, vg):
+    """Charge of one cycle at the level's swing, 250 fC at 0.6 V across the resistor."""
+    return IDEAL_CHARGE * (vref - vg) / NOMINAL_SWING
+
+
+def about_means(charge, bits, means, swing):
+    mean_one, mean_zero = means
+    return (charge - np.where(bits == 1, mean_one, mean_zero)) * swing / mean_one
 
 
 def equivalent_error(charge, bits, vref, vg):
     """Each cycle's charge less the mean of its bit value, as a reference error in volts."""
-    mean_one, mean_zero = bit_means(charge, bits)
-    means = np.where(bits == 1, mean_one, mean_zero)
-    return (charge - means) * (vref - vg) / mean_one
+    means = bit_means(charge, bits, ideal_charge(vref, vg))
+    return about_means(charge, bits, means, vref - vg)
 
 
 def measure(waves, warmup, cycles, vg):
@@ -168,13 +178,13 @@ def measure(waves, warmup, cycles, vg):
     edges = cycle["edges"]
     charge = cycle["charge"]
     bits = cycle["bits"]
-    mean_one, mean_zero = bit_means(charge, bits)
-
     vref = waves["vref"]
     span = (time >= edges[0]) & (time <= edges[-1])
     vref_mean = float(np.mean(vref[span]))
+
+    mean_one, mean_zero = bit_means(charge, bits, ideal_charge(vref_mean, vg))
     scale = (vref_mean - vg) / mean_one
-    means_only = equivalent_error(charge, bits, vref_mean, vg)
+    means_only = about_means(charge, bits, (mean_one, mean_zero), vref_mean - vg)
 
     # Linear pulse spill, fitted on the 0 cycles where the reference is disconnected
     ones = bits == 1
@@ -216,14 +226,23 @@ def measure(waves, warmup, cycles, vg):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="wrdata file (default: switching.txt in $SIGNOFF_DIR)")
+    parser.add_argument("file", nargs="?", default="switching.txt",
+                        help="wrdata file, relative to $SIGNOFF_DIR (default: switching.txt)")
     parser.add_argument("--warmup", type=int, default=40)
     parser.add_argument("--cycles", type=int, default=200)
-    parser.add_argument("--vg", type=float, default=0.6)
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--vg", type=float, default=0.6, help="virtual ground in volts")
+    source.add_argument("--vg-column", action="store_true", help="virtual ground from the file's vg column")
     args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "switching.txt")
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     try:
-        figures = measure(read_waveforms(path), args.warmup, args.cycles, args.vg)
+        if args.vg_column:
+            waves = read_waveforms(path, COLUMNS + ("vg",))
+            vg = float(np.mean(waves["vg"]))
+        else:
+            waves = read_waveforms(path)
+            vg = args.vg
+        figures = measure(waves, args.warmup, args.cycles, vg)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

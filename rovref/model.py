@@ -1,9 +1,16 @@
 """Per-cycle model of the reference buffer and its DAC load."""
 
+import argparse
+import functools
+import json
 import math
+import sys
+from typing import NamedTuple
 
 import numpy as np
 from scipy.linalg import expm
+
+from rovref import modulator
 
 
 class ModelError(Exception):
@@ -241,11 +248,24 @@ class WindowResponse:
         self.state = np.zeros(size)
 
     def step(self, level, charge=0.0):
-        """Mean output over the next window: a charge at its start, then a constant level."""
-        self.state = self.state + self.b * charge
-        integral = self.integral_state @ self.state + self.integral_input * level + self.d * charge
-        self.state = self.state_step @ self.state + self.state_input * level
+        """Mean output over the next window: a charge at its start, then a constant level.
+
+        An array of levels and charges steps that many records, each with a state of its own.
+        """
+        level = np.asarray(level, dtype=float)[..., None]
+        charge = np.asarray(charge, dtype=float)[..., None]
+        state = self.state + self.b * charge
+        integral = state @ self.integral_state + (self.integral_input * level + self.d * charge)[..., 0]
+        self.state = state @ self.state_step.T + self.state_input * level
         return integral / self.period
+
+    def input_terms(self, level, charge):
+        """What each of a few fixed inputs adds to the window integral and to the next state."""
+        level = np.asarray(level, dtype=float)
+        charge = np.asarray(charge, dtype=float)
+        state = np.outer(charge, self.b)
+        integral = state @ self.integral_state + self.integral_input * level + self.d * charge
+        return integral, state @ self.state_step.T + np.outer(level, self.state_input)
 
 
 # DAC EDGES
@@ -292,6 +312,48 @@ class DacEdges:
         one, zero = self.base[1, 1], self.base[0, 0]
         return (one + zero) / 2, (one - zero) / 2
 
+    def step_current(self):
+        """Current into vg of a 1 less that of a 0."""
+        return self.conductance * self.vref
+
+    def change_skew(self):
+        """Rise-fall skew that the tables' charge on a change of bit amounts to.
+
+        Counted as the stepper counts it, each edge's spill in the cycle the edge starts. A
+        symmetric edge then adds nothing, and a skew t_s takes step current x t_s / 2 from
+        every cycle in which the bit changes, whichever way.
+        """
+        stepped = self.base + self.spill
+        change = (stepped[0, 1] - stepped[1, 1] + stepped[1, 0] - stepped[0, 0]) / 2
+        return -2 * change / self.step_current()
+
+    def with_skew(self, skew):
+        """The same slice with its rising edges skew / 2 later and its falling edges skew / 2
+        earlier (seconds), about the mean delay at which the windows start.
+
+        A positive skew takes step current x skew / 2 from a 1 at each neighbouring 0, and a
+        negative one adds as much to a 0 at each neighbouring 1. The charge drawn from the
+        reference is kept, since a few ps move it by a small part of its edge charges.
+        """
+        skew = float(finite("skew", skew))
+        moved = self.step_current() * abs(skew) / 2
+        charge = self.charge.copy()
+        for p in (0, 1):
+            for n in (0, 1):
+                if skew > 0:
+                    charge[p, 1, n] -= moved * ((p == 0) + (n == 0))
+                else:
+                    charge[p, 0, n] += moved * ((p == 1) + (n == 1))
+        return DacEdges(charge, self.drawn, self.period, self.vref)
+
+    def without_edges(self):
+        """The same slice with ideal edges: every cycle charges and loads as in a run of its bit."""
+        charge = np.empty((2, 2, 2))
+        charge[:, 0, :] = self.charge[0, 0, 0]
+        charge[:, 1, :] = self.charge[1, 1, 1]
+        drawn = np.array([[self.drawn[0, 0], self.drawn[1, 1]]] * 2)
+        return DacEdges(charge, drawn, self.period, self.vref)
+
 
 # REFERENCE AND DAC
 
@@ -315,6 +377,9 @@ class ReferenceModel:
         if self.supply is not None:
             values["supply"] = self.supply.to_dict()
         return values
+
+    def with_edges(self, edges):
+        return ReferenceModel(self.impedance, edges, self.supply)
 
     def window_charges(self, bits, supply=None):
         """Charge of each window, the spill of the edge that ends it included."""
@@ -344,28 +409,268 @@ class ReferenceModel:
 
 
 class CycleStepper:
-    """The model driven one bit at a time, giving each cycle's feedback charge."""
+    """The model driven one bit at a time, giving each cycle's feedback charge.
+
+    An array of bits steps one record each.
+    """
 
     def __init__(self, model):
-        self.model = model
-        self.droop = WindowResponse(model.impedance, model.edges.period)
-        self.previous = 0
+        edges = model.edges
+        droop = WindowResponse(model.impedance, edges.period)
 
-    def step(self, bit):
-        edges = self.model.edges
-        sag = self.droop.step(edges.steady[bit], edges.edge_charge[self.previous, bit])
-        charge = (edges.base[self.previous, bit] + edges.spill[self.previous, bit]
-                  - bit * edges.conductance * edges.period * sag)
-        self.previous = bit
-        return charge
+        # One table row for each previous and present bit (index 2 p + c), since this loop
+        # is the bench's slowest step. A row holds the cycle's fixed charge, the charge of a
+        # volt on vref, what its inputs add to the mean droop, and what they add to the state.
+        previous, bit = np.divmod(np.arange(4), 2)
+        integral, kick = droop.input_terms(edges.steady[bit], edges.edge_charge[previous, bit])
+        self.table = np.column_stack((edges.base[previous, bit] + edges.spill[previous, bit],
+                                      bit * edges.conductance * edges.period,
+                                      integral / edges.period, kick))
+        self.carry = np.column_stack((droop.integral_state / edges.period, droop.state_step.T))
+        self.state = np.zeros(len(droop.b))
+        self.previous = 0    # twice the previous bit
+
+    def step(self, bit, deviation=0.0):
+        """Charge of the next cycle, with `deviation` (volts) added to vref in its window."""
+        row = self.table.take(self.previous + bit, axis=0)
+        carried = np.dot(self.state, self.carry)
+        self.state = carried[..., 1:] + row[..., 3:]
+        self.previous = 2 * bit
+        sag = carried[..., 0] + row[..., 2]
+        return row[..., 0] + row[..., 1] * (deviation - sag)
 
 
-def modulator_feedback(model):
-    """Value fed back for each modulator output: the model's charge scaled so a run of ones gives +1."""
+def modulator_feedback(model, noise=None, errors=None):
+    """Value fed back for each modulator output: the model's charge scaled so a run of ones gives +1.
+
+    `noise` holds a deviation of vref for each cycle (rows) and record (columns), which the
+    DAC sees in its 1 cycles only, as it does the droop. A list in `errors` collects the
+    feedback less the output, one array of records a cycle.
+    """
     stepper = model.stepper()
     middle, half = model.edges.feedback_scale()
+    cycle = 0
 
-    def feedback(output):
-        return (stepper.step(1 if output > 0 else 0) - middle) / half
+    def feedback(outputs):
+        nonlocal cycle
+        bits = (np.asarray(outputs) > 0).astype(int)
+        deviation = 0.0
+        if noise is not None:
+            if cycle >= len(noise):
+                raise ModelError(f"the reference noise ends after {len(noise)} cycles")
+            deviation = noise[cycle]
+        cycle += 1
+        value = (stepper.step(bits, deviation) - middle) / half
+        if errors is not None:
+            errors.append(value - outputs)
+        return value
 
     return feedback
+
+
+# REFERENCE NOISE
+
+NOISE_TOP = 5    # clock rates; above, a white density keeps 2% of its window-mean power
+
+
+class ReferenceNoise:
+    """Noise density of vref (V/sqrt(Hz)) and its mean over each DAC cycle's window.
+
+    The window mean passes sinc^2(f T) of the power, and being taken once a cycle it folds
+    every band onto 0 to half the clock. Nothing is counted above the sampled density.
+    """
+
+    def __init__(self, frequency, density, period):
+        self.frequency = np.asarray(finite("noise frequency", frequency), dtype=float)
+        self.density = np.asarray(finite("noise density", density), dtype=float)
+        self.period = float(finite("period", period))
+        if self.frequency.ndim != 1 or self.frequency.shape != self.density.shape or len(self.frequency) < 2:
+            raise ModelError("noise frequencies and densities must be two lists of one length")
+        if self.frequency[0] <= 0 or np.any(np.diff(self.frequency) <= 0):
+            raise ModelError("noise frequencies must rise from above zero")
+        if np.any(self.density <= 0):
+            raise ModelError("a noise density is not positive")
+        if self.frequency[-1] < NOISE_TOP / self.period * (1 - 1e-6):
+            raise ModelError(f"the noise density stops at {self.frequency[-1] / 1e6:.4g} MHz, "
+                             f"below {NOISE_TOP / self.period / 1e6:.4g} MHz")
+
+    @classmethod
+    def from_dict(cls, values):
+        return cls(entry(values, "frequency"), entry(values, "density"), entry(values, "period"))
+
+    def to_dict(self):
+        return {"frequency": self.frequency.tolist(), "density": self.density.tolist(), "period": self.period}
+
+    def power(self, frequency):
+        """One-sided power density, straight in log-log between samples and zero above them."""
+        frequency = np.asarray(frequency, dtype=float)
+        held = np.clip(frequency, self.frequency[0], self.frequency[-1])
+        logs = np.interp(np.log(held), np.log(self.frequency), 2 * np.log(self.density))
+        return np.where(frequency <= self.frequency[-1], np.exp(logs), 0.0)
+
+    def window_power(self, frequency):
+        return self.power(frequency) * np.sinc(frequency * self.period) ** 2
+
+    def cycle_density(self, points):
+        """One-sided density of the per-cycle window mean at the bins of a record of `points`
+        cycles, every image folded in; DC and half the clock left out."""
+        spacing = 1 / (points * self.period)
+        if spacing < self.frequency[0]:
+            raise ModelError(f"the noise density starts at {self.frequency[0]:.4g} Hz, above the "
+                             f"record's first bin at {spacing:.4g} Hz")
+        clock = 1 / self.period
+        bins = np.arange(points // 2 + 1) * spacing
+        images = np.arange(int(np.ceil(self.frequency[-1] / clock)) + 1)[:, None] * clock
+        density = (np.sum(self.window_power(images + bins), axis=0)
+                   + np.sum(self.window_power(images[1:] - bins), axis=0))
+        density[0] = density[-1] = 0.0
+        return density
+
+    def cycle_rms(self, points, band=None):
+        """rms of the per-cycle sequence, or of its part up to `band` Hz."""
+        density = self.cycle_density(points)
+        spacing = 1 / (points * self.period)
+        if band is not None:
+            density = density[:int(band / spacing) + 1]
+        return math.sqrt(np.sum(density) * spacing)
+
+    def cycles(self, points, seeds):
+        """One seeded per-cycle sequence for each seed, as columns.
+
+        Each bin gets a Gaussian amplitude and phase, so slow noise stays correlated from
+        cycle to cycle and the folded part comes out white.
+        """
+        density = self.cycle_density(points)
+        amplitude = points / 2 * np.sqrt(density / (points * self.period))
+        columns = []
+        for seed in seeds:
+            gauss = np.random.default_rng(seed).standard_normal((2, len(density)))
+            columns.append(np.fft.irfft(amplitude * (gauss[0] + 1j * gauss[1]), n=points))
+        return np.column_stack(columns)
+
+
+# SNDR
+
+OSR = 100
+TONE_DBFS = -6
+POINTS = 2 ** 16
+SEEDS = tuple(range(1, 9))             # dither, one record each
+NOISE_SEEDS = tuple(range(101, 109))   # reference noise, one for each dither seed
+
+
+class Sndr(NamedTuple):
+    mean: float       # mean tone power over mean noise power of the records
+    lowest: float     # single records, for information
+    highest: float
+    linear: float     # ideal records with the in-band power of the model's feedback error added
+
+
+def sndr_records(model=None, noise=None, points=POINTS, seeds=SEEDS, noise_seeds=NOISE_SEEDS, errors=None):
+    """Modulator outputs for the test tone, one record (row) for each dither seed, and the tone's bin.
+
+    Without a model the feedback is ideal. With reference noise, each record takes the noise
+    of the noise seed in its place. A list in `errors` collects the model's feedback errors.
+    """
+    seeds = tuple(seeds)
+    samples, signal_bin = modulator.sine(points, OSR, TONE_DBFS)
+    if model is None:
+        if noise is not None:
+            raise ModelError("reference noise needs a model to act on")
+        return modulator.modulate_records(samples, seeds), signal_bin
+    deviation = None
+    if noise is not None:
+        if len(noise_seeds) != len(seeds):
+            raise ModelError(f"{len(noise_seeds)} noise seeds for {len(seeds)} records")
+        deviation = noise.cycles(points, noise_seeds)
+    feedback = modulator_feedback(model, deviation, errors)
+    return modulator.modulate_records(samples, seeds, feedback=feedback), signal_bin
+
+
+def sndr_of(records, signal_bin, added=0.0):
+    """SNDR of the records, the linear one with `added` noise power on the mean of theirs."""
+    mean, single = modulator.mean_sndr_db(records, OSR, signal_bin)
+    powers = np.array([modulator.band_powers(record, OSR, signal_bin) for record in records])
+    linear = 10 * math.log10(np.mean(powers[:, 0]) / (np.mean(powers[:, 1]) + added))
+    return Sndr(mean, float(np.min(single)), float(np.max(single)), linear)
+
+
+@functools.lru_cache(maxsize=4)
+def ideal_records(points, seeds):
+    return sndr_records(points=points, seeds=seeds)
+
+
+def sndr_db(model=None, noise=None, points=POINTS, seeds=SEEDS, noise_seeds=NOISE_SEEDS):
+    """SNDR of the tone through the model's feedback, averaged over the seeded records.
+
+    The 1-bit loop's own noise moves by up to about 0.8 dB with any change of its feedback,
+    even one that adds nothing in band, so the figure also comes as the ideal records' SNDR
+    with the in-band power of the model's feedback error added.
+    """
+    ideal, signal_bin = ideal_records(points, tuple(seeds))
+    if model is None:
+        return sndr_of(ideal, signal_bin)
+    errors = []
+    records, _ = sndr_records(model, noise, points, seeds, noise_seeds, errors)
+    added = np.mean([modulator.error_power(error, OSR, signal_bin) for error in np.array(errors).T])
+    return Sndr(*sndr_of(records, signal_bin)[:3], sndr_of(ideal, signal_bin, added).linear)
+
+
+# SKEW COMMAND
+
+def picoseconds(text):
+    try:
+        values = [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of numbers") from None
+    if not values or not np.all(np.isfinite(values)):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of finite numbers")
+    return values
+
+
+def load_parameters(path):
+    try:
+        with open(path) as handle:
+            values = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if not isinstance(values, dict):
+        raise ModelError(f"{path} holds no parameters")
+    noise = values.get("reference_noise")
+    return ReferenceModel.from_dict(values), ReferenceNoise.from_dict(noise) if noise is not None else None
+
+
+def line(name, sndr):
+    return f"{name} = {sndr.mean:.2f} ({sndr.lowest:.2f} to {sndr.highest:.2f}), linear {sndr.linear:.2f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="SNDR of a model-bench run's saved parameters, term by term and at added DAC skews")
+    parser.add_argument("parameters", help="model_parameters.json of a model-bench run")
+    parser.add_argument("--skew-ps", type=picoseconds, default=[],
+                        help="rise-fall skews added to the DAC's own, comma-separated, rising late positive "
+                             "(--skew-ps=-9,9 for a list that starts negative)")
+    parser.add_argument("--points", type=int, default=POINTS)
+    args = parser.parse_args(argv)
+    try:
+        model, noise = load_parameters(args.parameters)
+        edges = model.edges
+        print(f"records = {len(SEEDS)} of {args.points} cycles, mean noise power (lowest to highest record), "
+              f"and the ideal records with the feedback error's in-band power")
+        print(f"model_skew_ps = {edges.change_skew() * 1e12:.3f}")
+        print(line("sndr_ideal_db", sndr_db(points=args.points)))
+        print(line("sndr_droop_db", sndr_db(model.with_edges(edges.without_edges()), points=args.points)))
+        print(line("sndr_db", sndr_db(model, points=args.points)))
+        if noise is not None:
+            print(line("sndr_noise_db", sndr_db(model, noise, points=args.points)))
+        for skew in args.skew_ps:
+            skewed = model.with_edges(edges.with_skew(skew * 1e-12))
+            print(line(f"sndr_db at {skew:+g} ps", sndr_db(skewed, points=args.points)))
+    except (ModelError, modulator.ModulatorError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

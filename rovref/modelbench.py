@@ -7,12 +7,14 @@ import re
 import string
 import subprocess
 import sys
+from time import process_time
 
 import numpy as np
 
 from rovref import measure, modulator
 from rovref.measure import rms
-from rovref.model import DacEdges, ModelError, ReferenceModel, fit_error, modulator_feedback, vector_fit
+from rovref.model import (OSR, POINTS, SEEDS, DacEdges, ModelError, ReferenceModel, ReferenceNoise, fit_error,
+                          sndr_db, vector_fit)
 from rovref.prbs import PERIOD, prbs9
 
 WARMUP, CYCLES = 40, 200
@@ -22,9 +24,7 @@ IMPEDANCE_ORDER = 6
 SUPPLY_ORDER = 10
 SUPPLY_BAND = 1 / (2 * PERIOD)    # the supply is sampled once a cycle
 FIT_LIMIT = 0.05
-OSR = 100
-TONE_DBFS = -6
-POINTS = 2 ** 16
+SIGNAL_BAND = 1 / (2 * OSR * PERIOD)
 NGSPICE_TIMEOUT = 45 * 60
 
 
@@ -158,6 +158,22 @@ def run(folder, header, netlist, root):
         "supply_fit_error_pct": fit_error(rejection, supply_frequency[band], supply[band], True) * 100,
     })
 
+    # Reference noise at each parked DAC state, powers averaged
+    densities = []
+    for load in (0, 1):
+        simulate(folder, f"model_noise_{load}",
+                 deck(os.path.join(root, "benches/model_noise.sp"), LOAD=load, **common))
+        waves = measure.read_waveforms(os.path.join(folder, f"model_noise_{load}.txt"), ("frequency", "density"))
+        if densities and not np.array_equal(waves["frequency"], noise_frequency):
+            raise BenchError("the two noise runs differ in frequency")
+        noise_frequency = waves["frequency"]
+        densities.append(waves["density"])
+    noise = ReferenceNoise(noise_frequency, np.sqrt(np.mean(np.square(densities), axis=0)), PERIOD)
+    figures.update({
+        "noise_cycle_uv": noise.cycle_rms(POINTS) * 1e6,
+        "noise_band_uv": noise.cycle_rms(POINTS, SIGNAL_BAND) * 1e6,
+    })
+
     # DAC slice with the reference held at the settled value
     stop = (DAC_WARMUP + DAC_CYCLES + 2) * PERIOD
     simulate(folder, "model_dac", deck(os.path.join(root, "benches/model_dac.sp"),
@@ -203,17 +219,28 @@ def run(folder, header, netlist, root):
         "cycle_difference_pct": 100 * rms(model_error - transistor_error) / transistor_rms,
     })
 
-    # Error budget: the model's charges fed back in an ideal modulator
-    tone, tone_bin = modulator.sine(POINTS, OSR, TONE_DBFS)
-    ideal = modulator.modulate(tone)
-    with_reference = modulator.modulate(tone, feedback=modulator_feedback(model))
+    # Error budget: the model's charges fed back in an ideal modulator, term by term. Each
+    # figure is the mean tone power over the mean noise power of the seeded records, and its
+    # linear twin the ideal records with the in-band power of the model's feedback error added.
+    started = process_time()
+    terms = {
+        "sndr": sndr_db(model),
+        "sndr_ideal": sndr_db(),
+        "sndr_droop": sndr_db(model.with_edges(edges.without_edges())),
+        "sndr_noise": sndr_db(model, noise),
+    }
+    for name, sndr in terms.items():
+        figures.update({f"{name}_db": sndr.mean, f"{name}_lowest_db": sndr.lowest,
+                        f"{name}_highest_db": sndr.highest, f"{name}_linear_db": sndr.linear})
     figures.update({
-        "sndr_db": modulator.sndr_db(with_reference, OSR, tone_bin),
-        "sndr_ideal_db": modulator.sndr_db(ideal, OSR, tone_bin),
+        "sndr_records": len(SEEDS),
+        "sndr_cpu_s": process_time() - started,
+        "model_skew_ps": edges.change_skew() * 1e12,
     })
 
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
-        json.dump({"offset_mv": figures["offset_mv"], **model.to_dict()}, handle, indent=1)
+        json.dump({"offset_mv": figures["offset_mv"], "dac_rise_minus_fall_ps": figures["dac_rise_minus_fall_ps"],
+                   **model.to_dict(), "reference_noise": noise.to_dict()}, handle, indent=1)
     with open(os.path.join(folder, "model_cycles.csv"), "w") as handle:
         handle.write("cycle,bit,transistors_mv,model_mv\n")
         for index in range(CYCLES):

@@ -154,6 +154,31 @@ def startup(vectors, hold):
     return {"settle_us": max(settles) * 1e6, "starts": len(rising), "vref_final_v": final}
 
 
+def off_current(vectors, hold):
+    """Main-supply current with en low, the time average over the last hold of every stretch
+    that begins when en falls, in uA. The figure is the largest of them.
+
+    The stretch from the start of the run is left out, because it begins at the operating
+    point and not from a core that was running.
+    """
+    time = vectors["time"]
+    if "i(vdd)" not in vectors:
+        raise FigureError("no current of source vdd in the raw file")
+    supply = -vectors["i(vdd)"]
+    vdig = rawfile.voltage(vectors, "vdig")
+    rising, falling = crossings(time, rawfile.voltage(vectors, "en") - vdig / 2, 0.0)
+    if not falling:
+        raise FigureError("en never falls")
+    currents = []
+    for fall in falling:
+        end = min([instant for instant in rising if instant > fall], default=time[-1])
+        if end - fall < 2 * hold:
+            raise FigureError(f"en low for only {(end - fall) * 1e6:.3g} us, too short to settle")
+        tail = (time >= end - hold) & (time <= end)
+        currents.append(np.trapezoid(supply[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+    return max(currents) * 1e6
+
+
 def ramp(vectors, hold):
     time = vectors["time"]
     tail = time > time[-1] - hold
@@ -181,7 +206,11 @@ def main(argv=None):
             raise FigureError("no MOS device found below xdut")
         vectors = rawfile.read(path)
         dac = dac_current(vectors, args.parked)
-        figures = startup(vectors, args.hold) if args.bench == "startup" else ramp(vectors, args.hold)
+        if args.bench == "startup":
+            figures = startup(vectors, args.hold)
+            figures["off_ua"] = off_current(vectors, args.hold)
+        else:
+            figures = ramp(vectors, args.hold)
         stress, worst = stress_figures(vectors, devices)
     except (FigureError, rawfile.RawError, netlist.NetlistError, KeyError) as error:
         print(f"transient: {error}", file=sys.stderr)

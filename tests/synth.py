@@ -10,7 +10,7 @@ VG = 0.6
 
 def waveforms(cycles=242, delay=2e-9, edge=1e-12, rise_minus_fall=0.0, vref=1.2,
               ripple=0.0, ripple_hz=1.3e6, bumps=(), vbg=1.2, idd=250e-6, idig=30e-6,
-              stuck=None, invert=False, drop=None):
+              stuck=None, invert=False, drop=None, vg=VG):
     """Clock, DAC current, reference, bandgap and supply current of an ideal DAC.
 
     The switch node ramps linearly over `edge` between 0 and vref, centred on the switching
@@ -51,7 +51,7 @@ def waveforms(cycles=242, delay=2e-9, edge=1e-12, rise_minus_fall=0.0, vref=1.2,
         reference = reference + height * np.exp(-0.5 * ((time - centre) / width) ** 2)
     connected = np.interp(time, switch_t, switch_s)
     switch = connected * reference
-    current = (switch - VG) / RESISTANCE
+    current = (switch - vg) / RESISTANCE
     if invert:
         current = -current
     return {
@@ -62,7 +62,8 @@ def waveforms(cycles=242, delay=2e-9, edge=1e-12, rise_minus_fall=0.0, vref=1.2,
         "vbg": np.full_like(time, vbg),
         "idd": np.full_like(time, idd),
         "idig": np.full_like(time, idig),
-        "iref": connected * (reference - VG) / RESISTANCE,
+        "vg": np.full_like(time, vg),
+        "iref": connected * (reference - vg) / RESISTANCE,
     }, bits, edges
 
 

@@ -108,7 +108,32 @@ def test_file_round_trip(tmp_path):
         pytest.approx(direct["ref_error_rms_mv"], rel=1e-6)
 
 
+@pytest.mark.parametrize("skew", [10e-12, -10e-12])
+def test_lower_level_from_vg_column(tmp_path, skew):
+    waves, _, _ = synth.waveforms(vref=0.9, vg=0.45, rise_minus_fall=skew)
+    path = tmp_path / "dac.txt"
+    synth.write(path, waves, m.COLUMNS + ("vg",))
+    figures = m.measure(m.read_waveforms(str(path), m.COLUMNS + ("vg",)), WARMUP, CYCLES, 0.45)
+    assert figures["charge_one_fc"] == pytest.approx(0.45 / synth.RESISTANCE * PERIOD * 1e15, rel=0.02)
+    assert figures["rise_minus_fall_ps"] == pytest.approx(skew * 1e12, abs=0.5)
+    assert m.main([str(path), "--vg-column"]) == 0
+
+
 # MUST FAIL
+
+def test_missing_vg_column(tmp_path):
+    waves, _, _ = synth.waveforms(vref=0.9, vg=0.45)
+    path = tmp_path / "dac.txt"
+    synth.write(path, waves)
+    assert m.main([str(path), "--vg-column"]) == 1
+
+
+def test_level_without_its_vg():
+    """A 0.9 V level read against 0.6 V of vg gives 1.5 times the ideal charge."""
+    waves, _, _ = synth.waveforms(vref=0.9, vg=0.45)
+    with pytest.raises(m.MeasureError):
+        m.measure(waves, WARMUP, CYCLES, 0.6)
+
 
 def test_missing_file(tmp_path):
     with pytest.raises(m.MeasureError):

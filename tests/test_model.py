@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from rovref import measure
+from rovref.modulator import modulate, modulate_records
 from rovref.model import (DacEdges, ModelError, Rational, ReferenceModel, WindowResponse, fit_error,
                           modulator_feedback, vector_fit)
 from rovref.prbs import prbs9
@@ -129,6 +130,18 @@ def test_feedback_of_an_ideal_dac_is_the_output():
     model = ReferenceModel(Rational([complex(-1e9, 0)], [0j], 0.0), ideal_edges())
     feedback = modulator_feedback(model)
     assert [feedback(v) for v in (1.0, -1.0, -1.0, 1.0)] == pytest.approx([1.0, -1.0, -1.0, 1.0])
+
+
+def test_records_step_apart_through_the_model():
+    charge = np.zeros((2, 2, 2))
+    charge[:, 1, :] = ONE
+    charge[:, 0, :] = ZERO
+    charge[1, 0, :] += 0.5e-15
+    model = ReferenceModel(single_pole(80.0, 30e-9), DacEdges(charge, [[0.0, ONE + 5e-15], [0.0, ONE]], PERIOD, VREF))
+    samples = 0.5 * np.sin(2 * np.pi * 7 * np.arange(4096) / 4096)
+    records = modulate_records(samples, [1, 2], feedback=modulator_feedback(model))
+    for row, seed in enumerate([1, 2]):
+        assert np.array_equal(records[row], modulate(samples, feedback=modulator_feedback(model), seed=seed))
 
 
 # RATIONAL FIT

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rovref import modelbench as mb
-from rovref.model import Rational
+from rovref.model import NOISE_SEEDS, SEEDS, Rational
 from rovref.prbs import PERIOD
 from tests import synth
 
@@ -40,6 +40,12 @@ def test_loop_poles_pick_the_least_damped_pair():
         hertz, q = mb.loop_poles(Rational(order, [1j, -1j, 1j, -1j], 0.0))
         assert hertz == pytest.approx(abs(poles[0]) / (2 * np.pi))
         assert q == pytest.approx(abs(poles[0]) / 2e6)
+
+
+def test_records_have_their_own_seeds():
+    assert len(SEEDS) >= 8
+    assert len(set(SEEDS + NOISE_SEEDS)) == len(SEEDS) + len(NOISE_SEEDS)
+    assert len(NOISE_SEEDS) == len(SEEDS)
 
 
 def test_printed_value():

@@ -50,6 +50,28 @@ def test_white_feedback_error(error):
     assert sndr == pytest.approx(expected, abs=1.0)
 
 
+def test_records_mean_noise_power_not_db():
+    """Two records of noise powers a^2 and 9 a^2 average to 5 a^2: 6.99 dB below the quieter
+    record, where a mean of dB would give 4.77 dB."""
+    points = 2 ** 14
+    samples, signal_bin = md.sine(points, OSR, -6)
+    index = np.arange(points)
+    records = [samples + amplitude * np.sin(2 * np.pi * 50 * index / points) for amplitude in (1e-4, 3e-4)]
+    mean, single = md.mean_sndr_db(records, OSR, signal_bin)
+    amplitude = 10 ** (-6 / 20)
+    assert single == pytest.approx([20 * np.log10(amplitude / 1e-4), 20 * np.log10(amplitude / 3e-4)], abs=1e-6)
+    assert mean == pytest.approx(10 * np.log10(amplitude ** 2 / 5e-8), abs=1e-6)
+    assert single[0] - mean == pytest.approx(6.99, abs=0.01)
+
+
+def test_records_step_apart():
+    samples, _ = md.sine(4096, OSR, -6)
+    records = md.modulate_records(samples, [1, 2, 3])
+    for row, seed in enumerate([1, 2, 3]):
+        assert np.array_equal(records[row], md.modulate(samples, seed=seed))
+    assert not np.array_equal(records[0], records[1])
+
+
 def test_tone_bin_is_prime_and_in_band():
     signal_bin = md.tone_bin(POINTS, OSR)
     assert md.is_prime(signal_bin)
@@ -71,7 +93,25 @@ def test_not_a_number_feedback():
         md.modulate(samples[:100], feedback=lambda v: float("nan"))
 
 
+def test_no_records():
+    samples, signal_bin = tone()
+    with pytest.raises(md.ModulatorError):
+        md.modulate_records(samples, [])
+    with pytest.raises(md.ModulatorError):
+        md.mean_sndr_db([], OSR, signal_bin)
+
+
 def test_tone_outside_band():
     samples, _ = tone()
     with pytest.raises(md.ModulatorError):
         md.sndr_db(md.modulate(samples[:4096]), OSR, 500)
+
+
+def test_feedback_error_not_finite():
+    _, signal_bin = tone()
+    error = np.zeros(POINTS)
+    error[7] = np.inf
+    with pytest.raises(md.ModulatorError):
+        md.error_power(error, OSR, signal_bin)
+    with pytest.raises(md.ModulatorError):
+        md.error_power([], OSR, signal_bin)

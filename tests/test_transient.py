@@ -93,6 +93,57 @@ def test_en_that_never_rises_fails():
         transient.startup(vectors, 0.5e-6)
 
 
+# CURRENT WITH EN LOW
+
+def off_vectors(floors, rises=(1e-6, 16e-6), falls=(12e-6,), tau=0.2e-6):
+    """Start vectors with a main-supply current of 250 uA while en is high, and after each fall
+    a decay from 10 uA onto that stretch's own floor."""
+    vectors = start_vectors((1e-6, 1e-6), rises, falls)
+    time = vectors["time"]
+    supply = np.where(vectors["v(en)"] > 0.6, 250e-6, 0.0)
+    for fall, floor in zip(falls, floors):
+        end = min([instant for instant in rises if instant > fall], default=np.inf)
+        window = (time >= fall) & (time < end)
+        supply[window] = floor + 10e-6 * np.exp(-(time[window] - fall) / tau)
+    vectors["i(vdd)"] = -supply
+    return vectors
+
+
+def test_off_current_is_the_settled_mean():
+    assert transient.off_current(off_vectors((0.05e-6,)), 0.5e-6) == pytest.approx(0.05, rel=1e-3)
+
+
+@pytest.mark.parametrize("floors", [(0.04e-6, 0.08e-6), (0.08e-6, 0.04e-6)])
+def test_off_current_takes_the_worst_stretch(floors):
+    vectors = off_vectors(floors, rises=(1e-6, 10e-6, 20e-6), falls=(6e-6, 15e-6))
+    assert transient.off_current(vectors, 0.5e-6) == pytest.approx(0.08, rel=1e-3)
+
+
+def test_off_current_leaves_out_the_operating_point():
+    vectors = off_vectors((0.05e-6,))
+    vectors["i(vdd)"][vectors["time"] < 1e-6] = -1e-3
+    assert transient.off_current(vectors, 0.5e-6) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_off_current_reads_a_current_still_decaying():
+    vectors = off_vectors((0.05e-6,), tau=2e-6)
+    assert transient.off_current(vectors, 0.5e-6) > 0.5
+
+
+@pytest.mark.parametrize("falls,rises", [((), (1e-6,)), ((12e-6,), (1e-6, 12.6e-6))])
+def test_off_current_needs_a_long_enough_low_stretch(falls, rises):
+    vectors = off_vectors((0.05e-6,), rises=rises, falls=falls)
+    with pytest.raises(transient.FigureError):
+        transient.off_current(vectors, 0.5e-6)
+
+
+def test_off_current_needs_the_supply_current():
+    vectors = off_vectors((0.05e-6,))
+    del vectors["i(vdd)"]
+    with pytest.raises(transient.FigureError):
+        transient.off_current(vectors, 0.5e-6)
+
+
 # DEVICE STRESS
 
 @pytest.mark.parametrize("low,high", [(3.0, 3.4), (3.4, 3.0)])

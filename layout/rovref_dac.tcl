@@ -1,0 +1,546 @@
+# DEVICE SIZES
+# w is per finger, as the generator takes it: a schematic w=2u ng=2 is two 1 um fingers
+set sizes {
+    XMcn1 sg13_lv_nmos 0.3  0.13 1
+    XMcp1 sg13_lv_pmos 0.6  0.13 1
+    XMcn2 sg13_lv_nmos 0.3  0.13 1
+    XMcp2 sg13_lv_pmos 0.6  0.13 1
+    XMmtn sg13_lv_nmos 0.3  0.13 1
+    XMmtp sg13_lv_pmos 0.3  0.13 1
+    XMmin sg13_lv_nmos 0.3  0.13 1
+    XMmip sg13_lv_pmos 0.6  0.13 1
+    XMmfn sg13_lv_nmos 0.15 0.13 1
+    XMmfp sg13_lv_pmos 0.15 0.13 1
+    XMmkn sg13_lv_nmos 0.15 0.13 1
+    XMmkp sg13_lv_pmos 0.15 0.13 1
+    XNvl  sg13_lv_nmos 0.15 0.13 1
+    XPvl  sg13_lv_pmos 0.3  0.13 1
+    XMxn  sg13_lv_nmos 0.3  0.13 1
+    XMxp  sg13_lv_pmos 0.6  0.13 1
+    XMrn1 sg13_lv_nmos 0.5  0.13 1
+    XMrp1 sg13_lv_pmos 1.0  0.13 1
+    XMrn2 sg13_lv_nmos 0.5  0.13 1
+    XMrp2 sg13_lv_pmos 0.7  0.13 1
+    XMrn3 sg13_lv_nmos 0.6  0.13 1
+    XMrp3 sg13_lv_pmos 2.0  0.13 1
+    XMrn4 sg13_lv_nmos 1.2  0.13 1
+    XMrp4 sg13_lv_pmos 1.2  0.13 1
+    XMsdn sg13_lv_nmos 0.6  0.13 1
+    XMsdp sg13_lv_pmos 1.2  0.13 1
+    XMscn sg13_lv_nmos 0.6  0.13 1
+    XMscp sg13_lv_pmos 1.2  0.13 1
+    XMsin sg13_lv_nmos 0.5  0.13 1
+    XMsip sg13_lv_pmos 1.0  0.13 1
+    XMsfn sg13_lv_nmos 0.15 0.13 1
+    XMsfp sg13_lv_pmos 0.15 0.13 1
+    XMskn sg13_lv_nmos 0.15 0.13 1
+    XMskp sg13_lv_pmos 0.15 0.13 1
+    XMd1n sg13_lv_nmos 0.5  0.13 1
+    XMd1p sg13_lv_pmos 1.0  0.13 1
+    XMd2n sg13_lv_nmos 1.0  0.13 1
+    XMd2p sg13_lv_pmos 2.0  0.13 1
+    XMe1n sg13_lv_nmos 0.3  0.13 1
+    XMe1p sg13_lv_pmos 0.6  0.13 1
+    XMsln sg13_lv_nmos 0.5  0.13 2
+    XMslp sg13_lv_pmos 0.75 0.13 2
+    XMswo sg13_lv_nmos 0.3  0.13 1
+    XMrlo sg13_lv_nmos 0.3  0.13 1
+    XMxlo sg13_lv_nmos 0.3  0.13 1
+    XMswn sg13_lv_nmos 1.0  0.13 2
+    XMswp sg13_lv_pmos 1.5  0.13 2
+    XR    rppd         0.5  117.9 1
+    XRl1  rppd         0.5  117.9 1
+    XRl2  rppd         0.5  117.9 1
+}
+
+# COLUMNS
+# An NMOS below the channel and a PMOS above it, each with the nets of its first contact,
+# gate and second contact, and an optional sideways jog (um) of its gate riser. The
+# generator puts the drain first, but either order is the same device. With two fingers
+# the first net takes the middle contact. "well NET" starts the PMOS of one n-well, and
+# "space X" widens the next gap to make room for a jog.
+set columns {
+    well vdig
+    XMcn1 {clkn clk vss}    XMcp1 {clkn clk vdig}
+    XMcn2 {clkp clkn vss}   XMcp2 {clkp clkn vdig}
+    XMmtn {bit clkn m1}     XMmtp {bit clkp m1}
+    XMmin {m2 m1 vss}       XMmip {m2 m1 vdig}
+    XMmfn {m3 m2 vss}       XMmfp {m3 m2 vdig}
+    XMmkn {m3 clkp m1}      XMmkp {m3 clkn m1 0.65}
+    XNvl  {vlow vref vss}   XPvl  {vlow vref vdig}
+    well vref
+    XMxn  {mr m1 vss}       XMxp  {mr m1 vref}
+    XMxlo {mr vlow vss}     - {}
+    XMrn3 {ri2 ri1 vss}     XMrp3 {ri2 ri1 vref}
+    XMrn4 {rclkn ri2 vss}   XMrp4 {rclkn ri2 vref}
+    XMrn1 {ri1 clk vss}     XMrp1 {ri1 clk vref}
+    XMrlo {ri1 vlow vss}    - {}
+    XMrn2 {rclkp ri1 vss}   XMrp2 {rclkp ri1 vref}
+    space 0.4
+    XMskn {s3 rclkn s1}     XMskp {s3 rclkp s1 -0.65}
+    XMscn {vss rclkp sn}    XMscp {vref rclkn sp}
+    XMsdn {sn mr s1}        XMsdp {sp mr s1}
+    XMsin {s2 s1 vss}       XMsip {s2 s1 vref}
+    XMsfn {s3 s2 vss}       XMsfp {s3 s2 vref}
+    XMd1n {d1 s2 vss}       XMd1p {d1 s2 vref}
+    XMd2n {d2 d1 vss}       XMd2p {d2 d1 vref}
+    XMe1n {e1 s2 vss}       XMe1p {e1 s2 vref}
+    XMsln {swl e1 vss}      XMslp {swl e1 vref}
+    XMswo {sw vlow vss}     - {}
+    XMswn {sw d2 vss}       XMswp {sw d2 vref}
+}
+
+# Nets between neighbouring contacts of one row, joined on metal2 beside the contacts
+set local {sn sp}
+
+# CHANNEL TRACKS
+# Track 0 is the lowest. Nets that share a track must not overlap in x. rclkp comes from
+# the weakest driver, so it takes the shortest run, next to the quiet vlow.
+set tracks {
+    bit 0   m2 0    vlow 0
+    clkn 1  ri2 1   rclkp 1 s2 1    sw 1
+    clk 2   s1 2    d1 2    swl 2
+    clkp 3  vref 3  ri1 3   s3 3    d2 3
+    m1 4    rclkn 4 e1 4
+    m3 5    mr 5
+}
+
+# Resistor strips from left to right, a shorted dummy at each end
+set strips {dummy XRl1 XR XRl2 dummy}
+
+set ports {vdig vss vref clk bit vg}
+set named {m1 m2 m3 s1 s2 s3 sw swl clkn clkp d1 d2 mr sn sp rclkp rclkn ri1 ri2 e1 vlow}
+
+set device_gap 0.5
+set well_gap 2.6
+set pitch 0.5
+
+# GEOMETRY HELPERS
+proc snap {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# 0.2 um cut with both metals 0.05 um wider in x and 0.01 um in y
+proc via {cut x y} {
+    lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $cut] below above
+    foreach layer [list $below $above] {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Via2 and via3 on one spot, with metal2 and metal3 grown away from the channel (side
+# -1 is down) to 0.15 um2 for M2.d and M3.d
+proc stack {x y side} {
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$x - 0.1}] [expr {$y - $side * 0.15}] [expr {$x + 0.1}] [expr {$y + $side * 0.6}]
+    }
+    cut via2 $x $y
+    cut via3 $x $y
+}
+
+proc cut {name x y} {
+    rect $name [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc label_at {cell name} {
+    box values -999 -999 -999 -999
+    goto $cell/$name
+    set found [box values]
+    if {[lindex $found 0] == -999} {
+        return {}
+    }
+    return [lrange $found 0 1]
+}
+
+# DEVICES
+# The kit's lv generator draws narrow fingers with vias, or with a ring and a one-sided
+# gate contact, against the metal and pSD rules. Devices are drawn bare, with one gate
+# contact on the channel side, and the rows share tap rails instead of rings.
+proc generate {name} {
+    global sizes device
+    set park [expr {[dict size $device] * 5.0}]
+    set row [lsearch -exact $sizes $name]
+    lassign [lrange $sizes [expr {$row + 1}] [expr {$row + 4}]] type w l nf
+    set nmos [string match *nmos $type]
+    box values $park -100 $park -100
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 conn_gates 1 \
+        topc $nmos botc [expr {!$nmos}] viasrc 0 viadrn 0 viagate 0
+    if {$nf == 1} {
+        lassign [label_at $name D] first ymid
+        lassign [label_at $name S] second
+    } else {
+        lassign [label_at $name D0] first ymid
+        lassign [label_at $name S1] second
+    }
+    set contacts {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend contacts [expr {$first + $k * ($second - $first)}]
+    }
+    # contact metal stops 0.07 um inside the diffusion, or spans one contact
+    set half [expr {max(0.08, $w / 2.0 - 0.07)}]
+    set edge [expr {$nmos ? $ymid - $half : $ymid + $half}]
+    dict set device $name [dict create nmos $nmos nf $nf contacts $contacts edge $edge half $half \
+        xg [expr {($first + [lindex $contacts end]) / 2.0}] yg [lindex [label_at $name G] 1] \
+        width [expr {[lindex $contacts end] - $first + 0.3}]]
+}
+
+# Moves a device so that its contacts centre on x and its gate pad on y
+proc place {name x y} {
+    global device
+    set entry [dict get $device $name]
+    set contacts [dict get $entry contacts]
+    set dx [snap [expr {$x - ([lindex $contacts 0] + [lindex $contacts end]) / 2.0}]]
+    set dy [snap [expr {$y - [dict get $entry yg]}]]
+    select cell $name
+    lassign [box values] x0 y0
+    move to [snap [expr {$x0 + $dx}]] [snap [expr {$y0 + $dy}]]
+    select clear
+    set moved {}
+    foreach contact $contacts {
+        lappend moved [expr {$contact + $dx}]
+    }
+    dict set entry contacts $moved
+    foreach {key shift} [list edge $dy xg $dx yg $dy] {
+        dict set entry $key [expr {[dict get $entry $key] + $shift}]
+    }
+    dict set device $name $entry
+}
+
+# CELL
+drc off
+file delete -force rovref_dac.mag
+load rovref_dac
+box values 0 0 0 0
+
+set device [dict create]
+foreach {name nets} $columns {
+    if {$name ni {well space -}} {
+        generate $name
+    }
+}
+
+# COLUMNS AND ROWS
+set x 2.0
+set group ""
+set pending {}
+set placed {}
+foreach {name nets} $columns {
+    if {$name eq "well"} {
+        if {$group ne ""} {
+            set gap_x [expr {$x - $device_gap + ($device_gap + $well_gap) / 2.0}]
+            set x [expr {$x + $well_gap}]
+        }
+        set group $nets
+        continue
+    }
+    if {$name eq "space"} {
+        set x [expr {$x + $nets}]
+        continue
+    }
+    lappend pending $name $nets
+    if {[llength $pending] < 4} {
+        continue
+    }
+    set half 0.0
+    foreach {member nets} $pending {
+        if {$member ne "-"} {
+            set half [expr {max($half, [dict get $device $member width] / 2.0)}]
+        }
+    }
+    lappend placed [snap [expr {$x + $half}]] $group {*}$pending
+    set x [expr {$x + 2.0 * $half + $device_gap}]
+    set pending {}
+}
+set right_edge [expr {$x - $device_gap}]
+
+# Gate pads line up along the channel, so that short devices keep short risers, and each
+# rail lies beyond the farthest contact edge of its row. Gate pads grow 0.3 um towards the
+# channel for M1.d.
+set n_reach 0.0
+set p_reach 0.0
+foreach {xc group nmos nnets pmos pnets} $placed {
+    set n_reach [expr {max($n_reach, [dict get $device $nmos yg] - [dict get $device $nmos edge])}]
+    if {$pmos ne "-"} {
+        set p_reach [expr {max($p_reach, [dict get $device $pmos edge] - [dict get $device $pmos yg])}]
+    }
+}
+set n_edge 1.3
+set n_gate [snap [expr {$n_edge + $n_reach}]]
+set n_jog [expr {$n_gate + 0.6}]
+set channel [expr {$n_gate + 0.3}]
+set track_count [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
+set p_jog [expr {$channel + ($track_count - 1) * $pitch + 0.5}]
+set p_gate [snap [expr {$p_jog + 0.6}]]
+set p_edge [expr {$p_gate + $p_reach}]
+foreach {xc group nmos nnets pmos pnets} $placed {
+    place $nmos $xc $n_gate
+    if {$pmos ne "-"} {
+        place $pmos $xc $p_gate
+    }
+}
+
+# DEVICE WIRING
+# Contacts off the bulk net become via stacks beyond the contacts and metal4 risers to the
+# channel. Gates rise on metal2 from their pads. Contacts on the bulk net run straight to
+# the rail. With two fingers the outer contacts take the source, so the drain is one strip.
+set pins {}
+set links [dict create]
+set shapes {}
+foreach {xc group nmos nnets pmos pnets} $placed {
+    foreach name [list $nmos $pmos] nets [list $nnets $pnets] bulk [list vss $group] {
+        if {$name eq "-"} {
+            continue
+        }
+        lassign $nets first gate second jog
+        if {$jog eq ""} {
+            set jog 0
+        }
+        set entry [dict get $device $name]
+        if {[dict get $entry nf] % 2 == 0} {
+            lassign [list $second $first] first second
+        }
+        set sign [expr {[dict get $entry nmos] ? -1 : 1}]
+        set rail_edge [expr {[dict get $entry nmos] ? $n_edge : $p_edge}]
+        set edge [dict get $entry edge]
+        # Contacts of 0.29 um or more take the via on their channel end, shorter ones on a
+        # metal1 tongue beyond their far end.
+        set half [dict get $entry half]
+        set tall [expr {$half >= 0.145}]
+        if {$tall} {
+            set pin_y [expr {$edge - $sign * (2.0 * $half - 0.145)}]
+        } else {
+            set pin_y [expr {$edge + $sign * 0.15}]
+        }
+        set k 0
+        foreach contact [dict get $entry contacts] {
+            set net [expr {$k % 2 ? $second : $first}]
+            if {$net eq $bulk} {
+                rect metal1 [expr {$contact - 0.13}] $edge [expr {$contact + 0.13}] [expr {$rail_edge + $sign * 0.6}]
+                incr k
+                continue
+            }
+            if {!$tall} {
+                rect metal1 [expr {$contact - 0.13}] $edge [expr {$contact + 0.13}] [expr {$edge + $sign * 0.3}]
+            }
+            cut via1 $contact $pin_y
+            if {$net in $local} {
+                dict lappend links $net $contact $pin_y
+            } else {
+                lappend pins $net $contact $pin_y 0
+            }
+            incr k
+        }
+        set xg [dict get $entry xg]
+        set yg [dict get $entry yg]
+        set pad [expr {[dict get $entry width] / 2.0 - 0.15}]
+        rect metal1 [expr {$xg - $pad}] [expr {$yg + $sign * 0.08}] [expr {$xg + $pad}] [expr {$yg - $sign * 0.3}]
+        # The gate riser leaves beside a contact tied to the rail, away from the output
+        # riser, which would otherwise double its coupling by the Miller effect.
+        set last [expr {[dict get $entry nf] % 2 ? $second : $first}]
+        set lean [expr {$last eq $bulk ? 1 : ($first eq $bulk ? -1 : 0)}]
+        set via_x [expr {$xg + $lean * ($pad - 0.15)}]
+        set via_y [expr {$yg - $sign * 0.15}]
+        via via1 $via_x $via_y
+        if {$lean == 0} {
+            set xg $via_x
+            set left [expr {$xg - 0.3}]
+            set right [expr {$xg + 0.3}]
+        } else {
+            set xg [expr {$xg + $lean * ($pad + 0.25)}]
+            set left [expr {min($via_x - 0.15, $xg - 0.1)}]
+            set right [expr {max($via_x + 0.15, $xg + 0.1)}]
+        }
+        rect metal2 $left [expr {$via_y - 0.12}] $right [expr {$via_y + 0.12}]
+        lappend shapes $gate metal2 [expr {($left + $right) / 2.0}] [expr {($right - $left) / 2.0}] \
+            [expr {$via_y - 0.12}] [expr {$via_y + 0.12}]
+        lappend pins $gate $xg [expr {$yg - $sign * 0.15}] \
+            [list $jog [expr {[dict get $entry nmos] ? $n_jog : $p_jog}]]
+    }
+}
+
+dict for {net ends} $links {
+    set xs {}
+    foreach {x y} $ends {
+        lappend xs $x
+    }
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    rect metal2 $left [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+    dict set label_box $net [list $left [expr {$y - 0.15}] [expr {$left + 0.3}] [expr {$y + 0.15}] metal2]
+}
+
+# RESISTOR ARRAY
+# One generator call keeps the strips identical. They sit 0.3 um apart so that the pSD
+# and EXTBlock that mark_rppd.py adds over each body merge instead of leaving a slot.
+set row [lsearch -exact $sizes XR]
+lassign [lrange $sizes [expr {$row + 2}] [expr {$row + 3}]] res_w res_l
+foreach name {XRl1 XRl2} {
+    set row [lsearch -exact $sizes $name]
+    if {[lrange $sizes [expr {$row + 2}] [expr {$row + 3}]] ne [list $res_w $res_l]} {
+        error "$name differs from XR, but the strips must be alike"
+    }
+}
+box values 0 0 0 0
+magic::gencell sg13g2::rppd xres w $res_w l $res_l nx [llength $strips] guard 0 bar 0 res_spacing 0.3
+select cell xres
+lassign [box values] x0 y0
+lassign [label_at xres R2_0] strip_x strip_y
+move to [snap [expr {$right_edge + 3.0 + $x0 - $strip_x + $res_w / 2.0}]] \
+    [snap [expr {$channel - 0.75 + $y0 - $strip_y}]]
+select clear
+set vss_y [expr {$n_edge - 0.9}]
+set index 0
+foreach name $strips {
+    lassign [label_at xres R1_$index] strip_x top_y
+    lassign [label_at xres R2_$index] strip_x bottom_y
+    dict set strip_at $name [list $strip_x $bottom_y $top_y]
+    if {$name eq "dummy"} {
+        rect metal2 [expr {$strip_x - 0.18}] $vss_y [expr {$strip_x + 0.18}] [expr {$top_y + 0.18}]
+        via via1 $strip_x $vss_y
+    }
+    incr index
+}
+set array_right [expr {$strip_x + 1.0}]
+
+lassign [dict get $strip_at XR] x bottom_y top_y
+lappend pins sw $x $bottom_y 0
+rect metal2 [expr {$x - 0.18}] $top_y [expr {$x + 0.18}] [expr {$top_y + 1.2}]
+set vg_box [list [expr {$x - 0.18}] [expr {$top_y + 0.7}] [expr {$x + 0.18}] [expr {$top_y + 1.2}]]
+lassign [dict get $strip_at XRl1] x bottom_y top_y
+lappend pins swl $x $bottom_y 0
+set leg_left $x
+lassign [dict get $strip_at XRl2] x bottom_y top_y
+foreach end [list $leg_left $x] {
+    via via2 $end $top_y
+    rect metal2 [expr {$end - 0.18}] [expr {$top_y - 0.25}] [expr {$end + 0.18}] [expr {$top_y + 0.25}]
+}
+rect metal3 [expr {$leg_left - 0.15}] [expr {$top_y - 0.15}] [expr {$x + 0.15}] [expr {$top_y + 0.15}]
+rect metal2 [expr {$x - 0.18}] $vss_y [expr {$x + 0.18}] $bottom_y
+via via1 $x $vss_y
+
+# RAILS AND WELLS
+# Tap strips under metal1 rails, 0.6 um beyond the contact edges. The NMOS rail runs on
+# under the resistor array as its substrate tie.
+proc rail {net tap x1 x2 y sign} {
+    global label_box
+    set near [expr {$y + $sign * 0.5}]
+    set far [expr {$y + $sign * 1.3}]
+    rect metal1 $x1 $near $x2 $far
+    rect ${tap}diff [expr {$x1 + 0.2}] [expr {$y + $sign * 0.7}] [expr {$x2 - 0.2}] [expr {$y + $sign * 1.1}]
+    rect ${tap}diffcont [expr {$x1 + 0.27}] [expr {$y + $sign * 0.82}] [expr {$x2 - 0.27}] [expr {$y + $sign * 0.98}]
+    dict set label_box $net [list [expr {$x1 + 0.1}] [expr {min($near, $far) + 0.1}] \
+        [expr {$x1 + 0.7}] [expr {max($near, $far) - 0.1}] metal1]
+}
+
+rail vss psub 0 $array_right $n_edge -1
+foreach {xc group nmos nnets pmos pnets} $placed {
+    if {$pmos eq "-"} {
+        continue
+    }
+    set half [expr {[dict get $device $pmos width] / 2.0}]
+    if {![info exists span($group)]} {
+        set span($group) [list [expr {$xc - $half}] [expr {$xc + $half}]]
+    }
+    set span($group) [list [lindex $span($group) 0] [expr {$xc + $half}]]
+}
+foreach group {vdig vref} {
+    lassign $span($group) left right
+    rail $group nsub [expr {$left - 0.2}] [expr {$right + 0.2}] $p_edge 1
+    rect nwell [expr {$left - 0.5}] [expr {$p_jog + 0.3}] [expr {$right + 0.5}] [expr {$p_edge + 1.45}]
+}
+rect metal1 [expr {$gap_x - 0.3}] [expr {$p_edge + 0.5}] [lindex $span(vref) 0] [expr {$p_edge + 1.3}]
+
+# vref reaches the channel in the gap between the wells
+via via1 $gap_x [expr {$p_edge + 0.9}]
+lappend pins vref $gap_x [expr {$p_edge + 0.9}] 0
+
+# CHANNEL
+set reach [dict create clk 0.3 bit 0.3]
+set spans [dict create]
+foreach {net x y jog} $pins {
+    if {![dict exists $tracks $net]} {
+        error "no track for $net"
+    }
+    dict lappend spans $net [expr {$x + [lindex $jog 0]}]
+}
+dict for {net x} $reach {
+    dict lappend spans $net $x
+}
+foreach {net x y jog} $pins {
+    set track_y [expr {$channel + [dict get $tracks $net] * $pitch}]
+    set beyond [expr {$track_y > $y ? 0.145 : -0.145}]
+    if {[llength $jog] == 1} {
+        stack $x $y [expr {$track_y > $y ? -1 : 1}]
+        set layer metal4
+        set from [expr {$y - $beyond}]
+        cut via3 $x $track_y
+    } else {
+        lassign $jog shift jog_y
+        if {$shift == 0} {
+            set jog_y $y
+        }
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $jog_y
+        rect metal2 [expr {min($x, $x + $shift) - 0.1}] [expr {$jog_y - 0.1}] \
+            [expr {max($x, $x + $shift) + 0.1}] [expr {$jog_y + 0.1}]
+        lappend shapes $net metal2 [expr {$x + $shift / 2.0}] [expr {abs($shift) / 2.0 + 0.1}] \
+            [expr {$jog_y - 0.1}] [expr {$jog_y + 0.1}]
+        set x [expr {$x + $shift}]
+        set layer metal2
+        set from [expr {$jog_y - ($beyond > 0 ? 0.1 : -0.1)}]
+        cut via2 $x $track_y
+    }
+    rect $layer [expr {$x - 0.1}] $from [expr {$x + 0.1}] [expr {$track_y + $beyond}]
+    lappend shapes $net $layer $x 0.1 [expr {min($from, $track_y + $beyond)}] [expr {max($from, $track_y + $beyond)}]
+}
+
+# No two risers or gate pads of different nets may come within 0.21 um of each other
+foreach {net layer x half low high} $shapes {
+    foreach {other other_layer other_x other_half other_low other_high} $shapes {
+        if {$net ne $other && $layer eq $other_layer
+                && abs($x - $other_x) - $half - $other_half < 0.21
+                && max($low, $other_low) - min($high, $other_high) < 0.21} {
+            error "$layer of $net and $other too close at x = $x"
+        }
+    }
+}
+
+dict for {net xs} $spans {
+    set track_y [expr {$channel + [dict get $tracks $net] * $pitch}]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    dict for {other other_xs} $spans {
+        if {$other ne $net && [dict get $tracks $other] == [dict get $tracks $net]
+                && [tcl::mathfunc::min {*}$other_xs] - 0.15 < $right + 0.21
+                && [tcl::mathfunc::max {*}$other_xs] + 0.15 > $left - 0.21} {
+            error "$net and $other overlap on track [dict get $tracks $net]"
+        }
+    }
+    rect metal3 $left [expr {$track_y - 0.1}] $right [expr {$track_y + 0.1}]
+    dict set label_box $net [list $left [expr {$track_y - 0.1}] \
+        [expr {$left + 0.3}] [expr {$track_y + 0.1}] metal3]
+}
+
+# LABELS
+dict set label_box vg [list {*}$vg_box metal2]
+foreach net [concat $ports $named] {
+    lassign [dict get $label_box $net] x1 y1 x2 y2 layer
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $net c $layer
+    if {$net in $ports} {
+        select area label
+        port make
+        select clear
+    }
+}
+
+# OUTPUT
+select top cell
+save rovref_dac
+gds write rovref_dac_magic.gds
+quit -noprompt
