@@ -175,12 +175,14 @@ Layout of the tree
 Run time
 --------
 
-With the extracted core, one 240-cycle `switching` run takes about 15 minutes of CPU
-(read with `ps` during a sign-off run; with the schematic core it was 397 s). The `model`
-bench repeats that run at each corner after its block runs (about 1 minute), so it takes
-about 16 minutes a corner. The other benches take 10 s to 3 minutes each, and the planted
-faults 41 s. The whole `.ci/run` took 19 min 59 s on 8 cores on a clean clone of the
-revision before this paragraph was written, with an empty HOME.
+With the extracted core and DAC slice, one 240-cycle `switching` run takes about 20 minutes
+of CPU (read with `ps` during a sign-off run; 15 minutes with the schematic DAC slice). The
+`model` bench repeats that run at each corner after its block runs, so it takes about
+21 minutes a corner. The `dac` bench takes about 4 minutes a run and the other benches 10 s
+to 3 minutes each. A whole `signoff run signoff/rovref.toml` took 164 minutes of CPU in
+the clean-clone run below, so a machine with 2 cores needs well over an hour. `.ci/run`
+took 30 min 30 s on 8 cores on a clean clone of the revision before this paragraph, with an
+empty HOME, running the three sign-offs one after another. It now runs them side by side.
 
 The numerical floor of `switching` was checked by running the same deck once more at
 `reltol=1e-5`. The per-cycle errors of the two runs differ by 0.010 mV rms, well under the
