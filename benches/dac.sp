@@ -18,7 +18,11 @@ Vclk_src clk_src 0 PULSE(0 {vdig} 5n 200p 200p 12.3n 25n)
 Rclk clk_src clk 1k
 Rbit bit_src bit 1k
 
-Xdac vdig 0 vref clk bit vg rovref_dac
+Xdac vdig 0 vref vdrv clk bit vg rovref_dac
+* INTERIM driver supply
+Vdrv_src vdrv_src 0 {level}
+Rdrv vdrv_src vdrv 2k
+Cdrv vdrv 0 2p
 Xdecap vref 0 rovref_decap
 * vref runs from the core across the decap bank to the DAC slice, about 400 um
 Xw_vref vref 0 cparasitic c=80f

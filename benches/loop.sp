@@ -26,7 +26,8 @@ Ren en_src en 1k
 * CORE AND NEIGHBOURS
 Xbias vdd 0 vdig en vbg ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_bias
 Xcore vdd 0 vbg sense fb vref ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_core
-Xdac vdig 0 vref clk bit vg rovref_dac
+Xdac vdig 0 vref vdrv clk bit vg rovref_dac
+Rtie_interim vref vdrv 1
 Xdecap vref 0 rovref_decap
 
 * LOOP BREAKS
@@ -50,7 +51,7 @@ Cdc sense 0 1e-18
 * which drops every hint.
 .nodeset v(xdac.m1)={vdig} v(xdac.m2)=0 v(xdac.m3)={vdig} v(xdac.s1)=1.2 v(xdac.s2)=0 v(xdac.s3)=1.2
 .nodeset v(xdac.d1)=1.2 v(xdac.d2)=0 v(xdac.sw)=1.2 v(xdac.swl)=0 v(xdac.clkn)={vdig} v(xdac.clkp)=0
-Rpark xdac.s1 vref 5k
+Rpark xdac.s1 vdrv 5k
 
 * rshunt (1 Tohm from every node) lets the operating point converge at slow_cold
 .option reltol=1e-4 rshunt=1e12

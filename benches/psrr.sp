@@ -25,7 +25,7 @@ Xdut vdd 0 vdig en vbg vref clk bit vg rovref
 * which drops every hint.
 .nodeset v(xdut.xdac.m1)={vdig} v(xdut.xdac.m2)=0 v(xdut.xdac.m3)={vdig} v(xdut.xdac.s1)=1.2 v(xdut.xdac.s2)=0 v(xdut.xdac.s3)=1.2
 .nodeset v(xdut.xdac.d1)=1.2 v(xdut.xdac.d2)=0 v(xdut.xdac.sw)=1.2 v(xdut.xdac.swl)=0 v(xdut.xdac.clkn)={vdig} v(xdut.xdac.clkp)=0
-Rpark xdut.xdac.s1 vref 5k
+Rpark xdut.xdac.s1 xdut.vdrv 5k
 
 * rshunt (1 Tohm from every node) lets the operating point converge at slow_cold
 .option reltol=1e-4 rshunt=1e12

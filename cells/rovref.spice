@@ -5,7 +5,8 @@ Xbias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_bias
 Xcore vdd vss vbg vref vref vref ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_core
 
 * DAC AND DECOUPLING
-Xdac vdig vss vref clk bit vg rovref_dac
+Xdac vdig vss vref vdrv clk bit vg rovref_dac
+Rtie_interim vref vdrv 1
 Xdecap vref vss rovref_decap
 
 * WIRE LOADS
