@@ -18,7 +18,9 @@ Vclk_src clk_src 0 PULSE(0 {vdig} 5n 200p 200p 12.3n 25n)
 Rclk clk_src clk 1k
 Rbit bit_src bit 1k
 
-Xdac vdig 0 vref vdrv clk bit vg rovref_dac
+* The slice's own reference current is read through Vref_pin
+Vref_pin vref vref_pin 0
+Xdac vdig 0 vref_pin vdrv clk bit vg rovref_dac
 * INTERIM driver supply
 Vdrv_src vdrv_src 0 {level}
 Rdrv vdrv_src vdrv 2k
@@ -37,7 +39,7 @@ Xw_vref vref 0 cparasitic c=80f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vref) v(vref_src) v(vg) i(vvg) i(vdd) i(vdig)
+save v(clk) v(vref) v(vref_src) v(vg) i(vvg) i(vdd) i(vdig) i(vref_pin)
 tran 5p 6040n 0 20p
 let idac = i(vvg)
 let idd = -i(vdd)
@@ -46,6 +48,7 @@ let vref = v(vref)
 let vbg = v(vref_src)
 let clk = v(clk)
 let vg = v(vg)
-wrdata dac.txt clk idac vref vbg idd idig vg
+let iref = i(vref_pin)
+wrdata dac.txt clk idac vref vbg idd idig vg iref
 .endc
 .end

@@ -156,6 +156,34 @@ def bit_means(charge, bits, ideal=IDEAL_CHARGE):
     return mean_one, mean_zero
 
 
+def centred_charges(time, current, bounds, bits):
+    """Mean charge over one period centred on each switching instant, by previous and present bit.
+
+    Charge drawn between the clock edge and the switching instant lies in the same window as
+    the change itself, and a window without a change holds one period of its bit value.
+    """
+    period = float(np.mean(np.diff(bounds)))
+    centres = bounds[1:-1]
+    if centres[0] - period / 2 < time[0] or centres[-1] + period / 2 > time[-1]:
+        raise MeasureError("a transition window runs past the data")
+    window = integral_at(time, current, centres + period / 2) - integral_at(time, current, centres - period / 2)
+    previous, present = bits[:-1], bits[1:]
+    mean = np.zeros((2, 2))
+    for p in (0, 1):
+        for c in (0, 1):
+            chosen = (previous == p) & (present == c)
+            if not chosen.any():
+                raise MeasureError(f"no cycle {c} follows a {p}")
+            mean[p, c] = np.mean(window[chosen])
+    return mean
+
+
+def edge_charges(centred):
+    """Charge of each bit change beyond the steady charge, half a period of each bit value."""
+    steady = (centred[0, 0] + centred[1, 1]) / 2
+    return np.array([[0.0, centred[0, 1] - steady], [centred[1, 0] - steady, 0.0]])
+
+
 def ideal_charge(vref, vg):
     """Charge of one cycle at the level's swing, 250 fC at 0.6 V across the resistor."""
     return IDEAL_CHARGE * (vref - vg) / NOMINAL_SWING
@@ -218,6 +246,13 @@ def measure(waves, warmup, cycles, vg):
         "charge_one_fc": mean_one * 1e15,
         "charge_zero_fc": mean_zero * 1e15,
     }
+    if "iref" in waves:
+        extra = edge_charges(centred_charges(time, waves["iref"], cycle["bounds"], bits))
+        figures.update({
+            "edge_charge_rise_fc": extra[0, 1] * 1e15,
+            "edge_charge_fall_fc": extra[1, 0] * 1e15,
+            "edge_charge_fc": max(abs(extra[0, 1]), abs(extra[1, 0])) * 1e15,
+        })
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
@@ -233,15 +268,14 @@ def main(argv=None):
     source = parser.add_mutually_exclusive_group()
     source.add_argument("--vg", type=float, default=0.6, help="virtual ground in volts")
     source.add_argument("--vg-column", action="store_true", help="virtual ground from the file's vg column")
+    parser.add_argument("--iref-column", action="store_true",
+                        help="also the charge that each bit change draws from the reference, from the iref column")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     try:
-        if args.vg_column:
-            waves = read_waveforms(path, COLUMNS + ("vg",))
-            vg = float(np.mean(waves["vg"]))
-        else:
-            waves = read_waveforms(path)
-            vg = args.vg
+        columns = COLUMNS + ("vg",) * args.vg_column + ("iref",) * args.iref_column
+        waves = read_waveforms(path, columns)
+        vg = float(np.mean(waves["vg"])) if args.vg_column else args.vg
         figures = measure(waves, args.warmup, args.cycles, vg)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -87,23 +87,23 @@ def without_cells(text, netlist):
 
 def dac_tables(waves, warmup, cycles):
     """Mean charge into vg for each three-bit neighbourhood, and charge drawn from the
-    reference for each pair of previous and present bit."""
+    reference for each pair of previous and present bit.
+
+    The drawn charge is one period of the present bit's steady load plus what its bit change
+    drew, each from a window centred on the switching instant, which holds the whole change.
+    """
     cycle = measure.cycle_charges(waves, warmup, cycles)
     bits = cycle["bits"]
-    drawn_per_cycle = np.diff(measure.integral_at(waves["time"], waves["iref"], cycle["bounds"]))
     charge = np.zeros((2, 2, 2))
-    drawn = np.zeros((2, 2))
     for p in (0, 1):
         for c in (0, 1):
-            pairs = np.nonzero((bits[:-1] == p) & (bits[1:] == c))[0] + 1
-            if len(pairs) == 0:
-                raise BenchError(f"the DAC run has no cycle {c} after {p}")
-            drawn[p, c] = np.mean(drawn_per_cycle[pairs])
             for n in (0, 1):
                 triples = np.nonzero((bits[:-2] == p) & (bits[1:-1] == c) & (bits[2:] == n))[0] + 1
                 if len(triples) == 0:
                     raise BenchError(f"the DAC run has no cycle {c} between {p} and {n}")
                 charge[p, c, n] = np.mean(cycle["charge"][triples])
+    centred = measure.centred_charges(waves["time"], waves["iref"], cycle["bounds"], bits)
+    drawn = np.diag(centred)[None, :] + measure.edge_charges(centred)
     return charge, drawn, cycle
 
 

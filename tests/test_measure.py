@@ -119,7 +119,41 @@ def test_lower_level_from_vg_column(tmp_path, skew):
     assert m.main([str(path), "--vg-column"]) == 0
 
 
+@pytest.mark.parametrize("rise, fall", [(40e-15, 15e-15), (15e-15, 40e-15)])
+@pytest.mark.parametrize("offset", [-1.5e-9, 1e-9])
+def test_edge_charge_around_the_switching_instant(rise, fall, offset):
+    """Charge drawn between the clock edge and the switching instant counts to the change."""
+    waves, _, _ = synth.waveforms(edge=20e-12, rise_charge=rise, fall_charge=fall, charge_offset=offset)
+    figures = run(waves)
+    assert figures["edge_charge_rise_fc"] == pytest.approx(rise * 1e15, abs=0.05)
+    assert figures["edge_charge_fall_fc"] == pytest.approx(fall * 1e15, abs=0.05)
+    assert figures["edge_charge_fc"] == pytest.approx(40, abs=0.05)
+
+
+def test_steady_load_is_no_edge_charge():
+    figures = run(synth.waveforms(edge=20e-12)[0])
+    assert abs(figures["edge_charge_rise_fc"]) < 0.05
+    assert abs(figures["edge_charge_fall_fc"]) < 0.05
+
+
+def test_edge_charge_from_iref_column(tmp_path):
+    waves, _, _ = synth.waveforms(vref=0.9, vg=0.45, rise_charge=-12e-15)
+    path = tmp_path / "dac.txt"
+    synth.write(path, waves, m.COLUMNS + ("vg", "iref"))
+    assert m.main([str(path), "--vg-column", "--iref-column"]) == 0
+    figures = m.measure(m.read_waveforms(str(path), m.COLUMNS + ("vg", "iref")), WARMUP, CYCLES, 0.45)
+    assert figures["edge_charge_rise_fc"] == pytest.approx(-12, abs=0.05)
+    assert figures["edge_charge_fc"] == pytest.approx(12, abs=0.05)
+
+
 # MUST FAIL
+
+def test_missing_iref_column(tmp_path):
+    waves, _, _ = synth.waveforms()
+    path = tmp_path / "dac.txt"
+    synth.write(path, waves, m.COLUMNS + ("vg",))
+    assert m.main([str(path), "--vg-column", "--iref-column"]) == 1
+
 
 def test_missing_vg_column(tmp_path):
     waves, _, _ = synth.waveforms(vref=0.9, vg=0.45)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rovref import modelbench as mb
-from rovref.model import NOISE_SEEDS, SEEDS, Rational
+from rovref.model import NOISE_SEEDS, SEEDS, DacEdges, Rational
 from rovref.prbs import PERIOD
 from tests import synth
 
@@ -32,6 +32,18 @@ def test_dac_tables_of_a_skewed_dac(skew):
     if skew > 0:
         assert drawn[0, 0] == pytest.approx(0.0, abs=1e-20)
     assert cycle["rise_delay"] - cycle["fall_delay"] == pytest.approx(skew, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(45e-15, 20e-15), (20e-15, 45e-15)])
+def test_dac_tables_keep_charge_drawn_before_the_switching_instant(rise, fall):
+    waves, _, _ = synth.waveforms(cycles=120, edge=1e-12, rise_charge=rise, fall_charge=fall,
+                                  charge_offset=-1.5e-9)
+    _, drawn, _ = mb.dac_tables(waves, 4, 96)
+    edges = DacEdges(np.zeros((2, 2, 2)) + [[[0, 0], [ONE, ONE]]] * 2, drawn, PERIOD, 1.2)
+    assert edges.edge_charge[0, 1] == pytest.approx(rise, abs=0.05e-15)
+    assert edges.edge_charge[1, 0] == pytest.approx(fall, abs=0.05e-15)
+    assert drawn[1, 1] == pytest.approx(ONE, rel=1e-3)
+    assert drawn[0, 0] == pytest.approx(0.0, abs=1e-19)
 
 
 def test_loop_poles_pick_the_least_damped_pair():
