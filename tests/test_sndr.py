@@ -153,6 +153,15 @@ def test_skew_cost_of_the_kit_notes():
     assert cost == pytest.approx(2.0, abs=0.7)
 
 
+@pytest.mark.parametrize("skew", [17e-12, -17e-12])
+def test_skew_cost_of_the_corrected_note(skew):
+    """3.75 ps costs less than the spread of eight records; 6 ps about 1 dB; 17 ps 4 to 5 dB."""
+    plain = skewed_sndr(0.0).mean
+    assert abs(plain - skewed_sndr(1.5e-4 * PERIOD).mean) < 0.4
+    assert plain - skewed_sndr(6e-12).mean == pytest.approx(1.0, abs=0.4)
+    assert plain - skewed_sndr(skew).mean == pytest.approx(4.5, abs=0.6)
+
+
 # TERMS
 
 def test_without_edges():
