@@ -131,7 +131,7 @@ Two cases stay in as listed misses (marked xfail, so they do not fail the run): 
 per-cycle error of 0.25 mV rms costs 0.74 of its in-band share over the eight records,
 not the share itself (`tests/test_reference_noise.py`), and a skew of 1.5e-4 of the
 half-swing (3.75 ps) costs about 0.2 dB in the project's modulator, not the 2 dB that an earlier version of the
-kit notes give (`tests/test_sndr.py`).
+kit notes gave (`tests/test_sndr.py`), which was wrong. A case for the corrected figure stands beside it.
 
 `make sim BENCH=loop CORNER=slow_cold` runs one bench at one corner, and `make signoff`
 runs the whole sign-off of `signoff/rovref.toml` (all benches at all corners). `make
