@@ -82,11 +82,47 @@ XMrlo ri1 vlow vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMxlo mr vlow vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * DAC RESISTOR AND LEG RESISTOR
-* 60 kohm at 0.5 um width puts 5.6 fF on the switch node, against 16 fF at 1 um. Its
-* absolute value is a gain error that the ADC calibrates. The leg is two units of the same
-* strip in series, so the two match by ratio.
-XR sw vg vss rppd w=0.5u l=117.9u
-XRl1 swl leg vss rppd w=0.5u l=117.9u
-XRl2 leg vss vss rppd w=0.5u l=117.9u
+* The 60 kohm strip at rppd's minimum width is a distributed RC line of about 0.66 ns, and the
+* kit's model lumps a strip's body at its ends, so each resistor is a string of 14.5 um units.
+* Their heads bring the DAC string back to 60 kohm. Its absolute value is a gain error that the
+* ADC calibrates. The leg is twice the DAC string in the same unit, so the two match by ratio.
+XR1 sw t1 vss rppd w=0.5u l=14.5u
+XR2 t1 t2 vss rppd w=0.5u l=14.5u
+XR3 t2 t3 vss rppd w=0.5u l=14.5u
+XR4 t3 t4 vss rppd w=0.5u l=14.5u
+XR5 t4 t5 vss rppd w=0.5u l=14.5u
+XR6 t5 t6 vss rppd w=0.5u l=14.5u
+XR7 t6 t7 vss rppd w=0.5u l=14.5u
+XR8 t7 vg vss rppd w=0.5u l=14.5u
+
+XRl1 swl l1 vss rppd w=0.5u l=14.5u
+XRl2 l1 l2 vss rppd w=0.5u l=14.5u
+XRl3 l2 l3 vss rppd w=0.5u l=14.5u
+XRl4 l3 l4 vss rppd w=0.5u l=14.5u
+XRl5 l4 l5 vss rppd w=0.5u l=14.5u
+XRl6 l5 l6 vss rppd w=0.5u l=14.5u
+XRl7 l6 l7 vss rppd w=0.5u l=14.5u
+XRl8 l7 l8 vss rppd w=0.5u l=14.5u
+XRl9 l8 l9 vss rppd w=0.5u l=14.5u
+XRl10 l9 l10 vss rppd w=0.5u l=14.5u
+XRl11 l10 l11 vss rppd w=0.5u l=14.5u
+XRl12 l11 l12 vss rppd w=0.5u l=14.5u
+XRl13 l12 l13 vss rppd w=0.5u l=14.5u
+XRl14 l13 l14 vss rppd w=0.5u l=14.5u
+XRl15 l14 l15 vss rppd w=0.5u l=14.5u
+XRl16 l15 vss vss rppd w=0.5u l=14.5u
+
+* DAC EDGE COMPENSATION
+* Left alone, the line delivers its charge into vg over a tail of several hundred ps that spills
+* into the next cycle. One MIM unit from swc, which switches with sw, kicks the middle tap at the
+* switching instant. It is about four times the value that would make t4 a compensated divider,
+* so the current's edge puts after the cycle boundary as much charge as it lacks before it.
+XCt4 t4 swc cap_cmim w=2u l=2.2u
+
+* COMPENSATION DRIVER ON VDRV
+* A copy of the switch inverter from the same gate node keeps swc in step with sw at every
+* corner and level, and draws the kick's charge from vdrv rather than from vref.
+XMswcn swc d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMswcp swc d2 vdrv vdrv sg13_lv_pmos w=3u l=0.13u ng=2
 
 .ends rovref_dac
