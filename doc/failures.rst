@@ -145,6 +145,24 @@ DAC
   two slave clocks differ by one inversion, so the DAC's rising path has one more PMOS
   transition than its falling path. Their ratio moves with the level, temperature and
   process, and the skew with it.
+- The per-cycle row was met only on a lumped resistor. The kit's rppd puts half of a
+  strip's body at each end, so the 117.9 um DAC strip (RC 0.66 ns) simulated with no
+  delay. Cut into 8 series units of 14.5 um, the schematic slice read 0.998 mV at
+  typical (0.289 mV lumped), with 0.272 mV once the linear spill is removed: the line's
+  slow tail puts part of each pulse's charge into the next window. 16 units read 1.035 mV,
+  so 8 units represent the line. Every resistor of the slice is now a string of units.
+- Exact compensated-divider capacitors on the first three taps only (ideal elements, a
+  trial) gave 0.930 mV. The current into ``vg`` is set by the far end of the line, which
+  those taps barely move. Capacitors on the far taps alone made it worse (1.1 to 2.1 mV in
+  a linear RC model of the line).
+- One MIM unit (2 x 2.2 um) from ``sw`` into the middle tap ``t4``, about four times the
+  compensated-divider value, balanced the charge before and after the window boundary and
+  gave 0.267 mV at typical, but it drew its charge from vref: 12.8 fC per rising edge,
+  14.0 fC at ss with low passives. Not kept.
+- The same MIM driven by a half-size inverter on vdrv gave 0.312 mV. Its edge came later
+  than ``sw``'s and over-compensated. Fixed by a full-size copy of the switch inverter on
+  vdrv from the same gate node, which keeps ``swc`` in step with ``sw`` (0.256 mV at
+  typical, 0.412 mV at slow_cold on the schematic) and takes the kick's charge from vdrv.
 
 Benches
 -------
