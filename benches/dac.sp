@@ -1,5 +1,6 @@
 Rovref DAC slice: 40 warm-up and 200 measured cycles of a PRBS9 bitstream, reference from a bench source
 .include $ROOT/cells/rovref_decap.spice
+.include $ROOT/cells/rovref_drvsup.spice
 .include $ROOT/benches/prbs9.inc
 
 * SUPPLIES, REFERENCE AND VIRTUAL GROUND
@@ -19,16 +20,16 @@ Rclk clk_src clk 1k
 Rbit bit_src bit 1k
 
 Xdac vdig 0 vref vdrv clk bit vg rovref_dac
-* INTERIM driver supply
-Vdrv_src vdrv_src 0 {level}
-Rdrv vdrv_src vdrv 2k
-Cdrv vdrv 0 2p
+* Ibn_drv stands for the bias block's output mirror, and pd and pd_p hold the follower on
+Xdrvsup vdd 0 vdig vref vdrv ibn_drv 0 vdd rovref_drvsup
+Ibn_drv ibn_drv 0 1.25u
 Xdecap vref 0 rovref_decap
 * vref runs from the core across the decap bank to the DAC slice, about 400 um
 Xw_vref vref 0 cparasitic c=80f
+Xw_vdrv vdrv 0 cparasitic c=80f
 
 * the bitstream starts with a 0
-.nodeset v(vref)={level}
+.nodeset v(vref)={level} v(vdrv)={level}
 .nodeset v(xdac.m1)=0 v(xdac.m2)={vdig} v(xdac.m3)=0 v(xdac.s1)=0 v(xdac.s2)={level} v(xdac.s3)=0
 .nodeset v(xdac.sw)=0 v(xdac.swl)={level} v(xdac.clkn)={vdig} v(xdac.clkp)=0
 

@@ -3,6 +3,7 @@ Rovref loop gain of the BFVF and error-amplifier loops by Tian's method, DAC par
 * The neighbours stay schematic; a configuration that lists them supplies its own copies
 .include $ROOT/cells/rovref_bias.spice
 .include $ROOT/cells/rovref_dac.spice
+.include $ROOT/cells/rovref_drvsup.spice
 .include $ROOT/cells/rovref_decap.spice
 
 * SUPPLIES, BANDGAP, VIRTUAL GROUND
@@ -24,10 +25,10 @@ Ven_src en_src 0 {vdig}
 Ren en_src en 1k
 
 * CORE AND NEIGHBOURS
-Xbias vdd 0 vdig en vbg ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_bias
+Xbias vdd 0 vdig en vbg ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p ibn_drv rovref_bias
 Xcore vdd 0 vbg sense fb vref ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p rovref_core
+Xdrvsup vdd 0 vdig vref vdrv ibn_drv pd pd_p rovref_drvsup
 Xdac vdig 0 vref vdrv clk bit vg rovref_dac
-Rtie_interim vref vdrv 1
 Xdecap vref 0 rovref_decap
 
 * LOOP BREAKS
@@ -44,7 +45,7 @@ Cdc sense 0 1e-18
 * OPERATING-POINT HINTS
 .param hint=0
 .include $ROOT/benches/nodeset_loop.inc
-.nodeset v(vref)=1.2 v(sense)=1.2 v(fb)=1.2
+.nodeset v(vref)=1.2 v(sense)=1.2 v(fb)=1.2 v(vdrv)=1.2
 
 * The slave latch holds its state at DC. The hints below set the flip-flop, and a bench
 * resistor on the slave's held node keeps it there if ngspice falls back to gmin stepping,

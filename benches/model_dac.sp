@@ -6,6 +6,7 @@ Rovref model parameters: DAC slice on a PRBS9 bitstream, reference held by a ben
 * SUPPLIES AND REFERENCE
 * vref sits at the settled reference of the impedance run, so the edge terms are taken
 * at the voltage the core delivers
+Vdd vdd 0 {vdd}
 Vdig vdig 0 {vdig}
 Vref_src vref 0 $VREF
 Vvg vg 0 0.6
@@ -16,14 +17,16 @@ Rclk clk_src clk 1k
 Rbit bit_src bit 1k
 
 Xdac vdig 0 vref vdrv clk bit vg rovref_dac
-* INTERIM driver supply
-Vdrv_src vdrv_src 0 $VREF
-Rdrv vdrv_src vdrv 2k
-Cdrv vdrv 0 2p
+* Ibn_drv stands for the bias block's output mirror, and pd and pd_p hold the follower on.
+* The replica's steady draw from vref is the same for both bit values.
+Xdrvsup vdd 0 vdig vref vdrv ibn_drv 0 vdd rovref_drvsup
+Ibn_drv ibn_drv 0 1.25u
 * vref runs from the core across the decap bank to the DAC slice, about 400 um
 Xw_vref vref 0 cparasitic c=80f
+Xw_vdrv vdrv 0 cparasitic c=80f
 
 * the bitstream starts with a 0
+.nodeset v(vdrv)=$VREF
 .nodeset v(xdac.m1)=0 v(xdac.m2)={vdig} v(xdac.m3)=0 v(xdac.s1)=0 v(xdac.s2)=$VREF v(xdac.s3)=0
 .nodeset v(xdac.d1)=0 v(xdac.d2)=$VREF v(xdac.sw)=0 v(xdac.swl)=$VREF v(xdac.clkn)={vdig} v(xdac.clkp)=0
 

@@ -1,4 +1,4 @@
-.subckt rovref_bias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p
+.subckt rovref_bias vdd vss vdig en vbg ibn_ota ibn_bfvf ibp_bfvf ibp_pre pd pd_p ibn_drv
 
 * ENABLE INPUT
 XNen1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -40,6 +40,7 @@ Xw_nbo nbo vss cparasitic c=40f
 * OUTPUT MIRRORS
 XNota ibn_ota nbo vss vss sg13_hv_nmos w=4u l=4u
 XNbfvf ibn_bfvf nbo vss vss sg13_hv_nmos w=4u l=4u
+XNdrv ibn_drv nbo vss vss sg13_hv_nmos w=1u l=4u       ; quarter current, for the driver supply
 XNp pbo nbo vss vss sg13_hv_nmos w=2u l=4u          ; half current
 XPbo pbo pbo vdd vdd sg13_hv_pmos w=2u l=4u
 XPibp ibp_bfvf pbo vdd vdd sg13_hv_pmos w=4u l=4u
