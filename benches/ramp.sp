@@ -10,7 +10,7 @@ Vvg vg 0 0.6
 
 * bit = 0: once the slave holds it, the complementary leg draws about 10 uA from vref, as
 * bit = 1 would through the DAC resistor. Before that, the low-reference clamp holds the
-* switch node at vss. The slave latch runs on vref, so it takes its state only from a clock
+* switch node at vss. The slave latch runs on vdrv, so it takes its state only from a clock
 * edge after vref has risen, and the clock gives one edge every 5 us.
 Vclk_src clk_src 0 PULSE(0 {vdig} 5n 200p 200p 12.3n 5u)
 Rclk clk_src clk 1k

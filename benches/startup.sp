@@ -8,7 +8,7 @@ Vbg_src vbg_src 0 1.2
 Rbg vbg_src vbg 10k
 Vvg vg 0 0.6
 
-* One clock edge every 5 us loads bit = 1. The slave latch runs on vref and loses its state
+* One clock edge every 5 us loads bit = 1. The slave latch runs on vdrv and loses its state
 * while en is low, so a single burst at the start would leave the second start unloaded.
 Vclk_src clk_src 0 PULSE(0 {vdig} 5n 200p 200p 12.3n 5u)
 Rclk clk_src clk 1k
