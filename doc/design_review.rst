@@ -6,8 +6,9 @@ finding below came with a failing case worked by hand, and the plan was fixed be
 circuits were drawn. A second review of the plan added cases 9 and 10, and a review of the
 first cut, by simulation of the landed design, added cases 11 to 13. A review of the drawn
 core and the model added cases 14 to 17, and a review of the amended plan cases 18 to 23,
-of which 18, 20 and 22 belong to the standby and level modes that are not built yet. The
-last column names the run or test of this project that covers each case.
+of which 18, 20 and 22 belong to the standby and level modes that are not built yet. A
+review of the drawn DAC slice added cases 24 to 29. The last column names the run or test
+of this project that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +190,57 @@ last column names the run or test of this project that covers each case.
      - low
      - At load = 0 the loop bench holds ``bit`` high with ``vg`` at the reference level.
      - ``loop`` prints ``dac_ua`` (0 at load = 0).
+   * - 24
+     - The per-cycle row rests on a lumped resistor. The kit's rppd puts half of a strip's
+       body at each end, so the 118 um DAC strip, a distributed RC line of 0.66 ns,
+       simulated with no delay. Cut into 8 series units the extracted slice read 1.12 mV at
+       typical against the 0.5 mV limit.
+     - high
+     - Every resistor of the slice is a string of 14.5 um units in the schematic and the
+       layout (8 for the DAC, 16 for the leg). One MIM unit, driven from a copy of the
+       switch inverter on vdrv, kicks the DAC string's middle tap so that each pulse's
+       charge lands in its own window.
+     - ``dac`` (locked row ``ref_error`` at every corner, on the extracted slice) and
+       ``switching``; the 16-unit run and the passive crossings in the datasheet.
+   * - 25
+     - The drawn slice raised the per-cycle error from 0.246 to 0.364 mV. The switch node's
+       wiring coupled 1.56 fF to ``swl``, which swings the other way, and the DAC strip lay
+       between two leg strips.
+     - medium
+     - The slice was drawn again with a dummy strip between the DAC string and the leg and
+       ``swl`` routed away from ``sw``.
+     - ``dac`` on the extracted slice (``ref_error``); the wiring capacitances in the
+       datasheet.
+   * - 26
+     - Every data transition drew about 50 fC from vref, because the slave, both drivers
+       and both switches ran on vref. The model put 0.5 to 0.7 dB of SNDR on it.
+     - medium
+     - The pre-drivers run on vdrv, a copy of the reference level from a replica-biased
+       follower (``rovref_drvsup``), so only the switches and resistors load vref.
+     - Own row ``edge_charge`` of ``dac`` (10 fC at every corner);
+       ``tests/test_measure.py`` (edge charge of known size before and after the switching
+       instant, both orders).
+   * - 27
+     - Skew mismatch. The skew's sigma was 5.64 ps over 20 samples, and 3 sigma costs 4 to
+       5 dB of SNDR. The schematic slice gave +23 ps against +0.9 ps extracted, so the
+       balance rested on wiring capacitance.
+     - high
+     - See the datasheet's DAC slice section for the slave as built and its figures.
+     - Own row ``skew_mismatch`` of the short ``skew`` bench (30 samples, 3 sigma within
+       4.5 ps at typical); ``skew`` and ``skew_low_level`` of ``dac``; a ``--schematic``
+       run of the skew at the three corners in the datasheet.
+   * - 28
+     - A note gave 2 dB of SNDR for a skew of 3.75 ps. The project's modulator gives 0.1 to
+       0.3 dB there, about 1 dB at 6 ps and 4 to 5 dB at 17 ps.
+     - low
+     - The note was corrected. The test that encoded it stays as a listed miss.
+     - ``tests/test_sndr.py``: the listed miss and a case for the corrected figures.
+   * - 29
+     - The model undercounted the edge charge. Its windows started at the switching
+       instant, while the pre-drivers drew most of a transition's charge between the clock
+       edge and that instant, so it landed in the window before.
+     - medium
+     - The charge of each transition is taken over one period centred on its switching
+       instant.
+     - ``tests/test_modelbench.py`` (a charge drawn 1.5 ns before the switching instant
+       counts to its transition, both orders); ``model`` prints the edge charges.
