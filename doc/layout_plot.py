@@ -12,10 +12,9 @@ PAIR_CENTROID_UM = (14.18, 26.72)
 MARK_LAYER = (255, 0)
 MARK_UM = 6.0
 
-# The DAC's device rows and resistor ends lie below this height; the strips run on above it
-ROWS_TOP_UM = 14.0
-MAGNIFY = 2.7
-GAP_UM = 6.0
+# The DAC's device rows lie inside this box (um); the strips stand to their right
+ROWS_BOX_UM = (0.0, 0.0, 47.0, 10.5)
+GAP_UM = 4.0
 
 
 def core_sheet(layout, top):
@@ -30,14 +29,17 @@ def core_sheet(layout, top):
 
 
 def dac_sheet(layout, top):
-    """The whole slice turned a quarter left, and its device rows clipped and enlarged below."""
+    """The whole slice, and its device rows clipped and enlarged to the same width below."""
     whole = top.dbbox()
-    rows = layout.clip(top.cell_index(), db.DBox(whole.left, whole.bottom, whole.right, ROWS_TOP_UM))
+    rows_box = db.DBox(*ROWS_BOX_UM)
+    rows = layout.clip(top.cell_index(), rows_box)
+    magnify = whole.width() / rows_box.width()
     sheet = layout.create_cell("sheet")
-    sheet.insert(db.DCellInstArray(top.cell_index(), db.DCplxTrans(1, 90, False, whole.top, GAP_UM)))
-    shift_y = -(ROWS_TOP_UM - whole.bottom) * MAGNIFY
-    sheet.insert(db.DCellInstArray(rows, db.DCplxTrans(MAGNIFY, 0, False, -whole.left * MAGNIFY, shift_y)))
-    return sheet, (1000, 760)
+    sheet.insert(db.DCellInstArray(top.cell_index(), db.DTrans(0, 0)))
+    shift_x = whole.left - rows_box.left * magnify
+    shift_y = whole.bottom - GAP_UM - rows_box.top * magnify
+    sheet.insert(db.DCellInstArray(rows, db.DCplxTrans(magnify, 0, False, shift_x, shift_y)))
+    return sheet, (1000, 600)
 
 
 def main(argv):

@@ -48,9 +48,17 @@ set sizes {
     XMxlo sg13_lv_nmos 0.3  0.13 1
     XMswn sg13_lv_nmos 1.0  0.13 2
     XMswp sg13_lv_pmos 1.5  0.13 2
-    XR    rppd         0.5  117.9 1
-    XRl1  rppd         0.5  117.9 1
-    XRl2  rppd         0.5  117.9 1
+    XMswcn sg13_lv_nmos 1.0 0.13 2
+    XMswcp sg13_lv_pmos 1.5 0.13 2
+    XCt4  cap_cmim     2.0  2.2  1
+}
+
+# DAC and leg units
+foreach name {XR1 XR2 XR3 XR4 XR5 XR6 XR7 XR8} {
+    lappend sizes $name rppd 0.5 14.5 1
+}
+for {set k 1} {$k <= 16} {incr k} {
+    lappend sizes XRl$k rppd 0.5 14.5 1
 }
 
 # COLUMNS
@@ -58,7 +66,8 @@ set sizes {
 # gate and second contact, and an optional sideways jog (um) of its gate riser. The
 # generator puts the drain first, but either order is the same device. With two fingers
 # the first net takes the middle contact. "well NET" starts the PMOS of one n-well, and
-# "space X" widens the next gap to make room for a jog.
+# "space X" widens the next gap, to make room for a jog or to part two outputs that swing
+# against each other.
 set columns {
     well vdig
     XMcn1 {clkn clk vss}    XMcp1 {clkn clk vdig}
@@ -68,24 +77,27 @@ set columns {
     XMmfn {m3 m2 vss}       XMmfp {m3 m2 vdig}
     XMmkn {m3 clkp m1}      XMmkp {m3 clkn m1 0.65}
     XNvl  {vlow vref vss}   XPvl  {vlow vref vdig}
-    well vref
-    XMxn  {mr m1 vss}       XMxp  {mr m1 vref}
+    well vdrv
+    XMxn  {mr m1 vss}       XMxp  {mr m1 vdrv}
     XMxlo {mr vlow vss}     - {}
-    XMrn3 {ri2 ri1 vss}     XMrp3 {ri2 ri1 vref}
-    XMrn4 {rclkn ri2 vss}   XMrp4 {rclkn ri2 vref}
-    XMrn1 {ri1 clk vss}     XMrp1 {ri1 clk vref}
+    XMrn3 {ri2 ri1 vss}     XMrp3 {ri2 ri1 vdrv}
+    XMrn4 {rclkn ri2 vss}   XMrp4 {rclkn ri2 vdrv}
+    XMrn1 {ri1 clk vss}     XMrp1 {ri1 clk vdrv}
     XMrlo {ri1 vlow vss}    - {}
-    XMrn2 {rclkp ri1 vss}   XMrp2 {rclkp ri1 vref}
+    XMrn2 {rclkp ri1 vss}   XMrp2 {rclkp ri1 vdrv}
     space 0.4
     XMskn {s3 rclkn s1}     XMskp {s3 rclkp s1 -0.65}
-    XMscn {vss rclkp sn}    XMscp {vref rclkn sp}
+    XMscn {vss rclkp sn}    XMscp {vdrv rclkn sp}
     XMsdn {sn mr s1}        XMsdp {sp mr s1}
-    XMsin {s2 s1 vss}       XMsip {s2 s1 vref}
-    XMsfn {s3 s2 vss}       XMsfp {s3 s2 vref}
-    XMd1n {d1 s2 vss}       XMd1p {d1 s2 vref}
-    XMd2n {d2 d1 vss}       XMd2p {d2 d1 vref}
-    XMe1n {e1 s2 vss}       XMe1p {e1 s2 vref}
+    XMsin {s2 s1 vss}       XMsip {s2 s1 vdrv}
+    XMsfn {s3 s2 vss}       XMsfp {s3 s2 vdrv}
+    XMd1n {d1 s2 vss}       XMd1p {d1 s2 vdrv}
+    XMe1n {e1 s2 vss}       XMe1p {e1 s2 vdrv}
+    XMd2n {d2 d1 vss}       XMd2p {d2 d1 vdrv}
+    XMswcn {swc d2 vss}     XMswcp {swc d2 vdrv}
+    well vref
     XMsln {swl e1 vss}      XMslp {swl e1 vref}
+    space 1.0
     XMswo {sw vlow vss}     - {}
     XMswn {sw d2 vss}       XMswp {sw d2 vref}
 }
@@ -95,21 +107,41 @@ set local {sn sp}
 
 # CHANNEL TRACKS
 # Track 0 is the lowest. Nets that share a track must not overlap in x. rclkp comes from
-# the weakest driver, so it takes the shortest run, next to the quiet vlow.
+# the weakest driver, so it takes the shortest run, next to the quiet vlow. d2 takes the
+# top track, away from e1 and swc, which swing against it. swl swings against the DAC
+# string, so it leaves its column upwards and runs above the rows and the strips to the
+# top of the leg string.
 set tracks {
     bit 0   m2 0    vlow 0
     clkn 1  ri2 1   rclkp 1 s2 1    sw 1
-    clk 2   s1 2    d1 2    swl 2
-    clkp 3  vref 3  ri1 3   s3 3    d2 3
-    m1 4    rclkn 4 e1 4
-    m3 5    mr 5
+    clk 2   s1 2    d1 2    swc 2
+    clkp 3  vref 3  ri1 3   s3 3    e1 3
+    m1 4    rclkn 4
+    m3 5    mr 5    d2 5
+    swl top
 }
 
-# Resistor strips from left to right, a shorted dummy at each end
-set strips {dummy XRl1 XR XRl2 dummy}
+# RESISTOR STRIPS
+# Left to right, each unit with its nets at the bottom and top ends. Units that share a
+# net at one end are joined there, and a dummy has vss at both ends. Both strings fold
+# away from the switches, and a dummy stands between them.
+set strips {
+    dummy {vss vss}
+    XR1 {sw t1}     XR2 {t2 t1}     XR3 {t2 t3}     XR4 {t4 t3}
+    XR5 {t4 t5}     XR6 {t6 t5}     XR7 {t6 t7}     XR8 {vg t7}
+    dummy {vss vss}
+    XRl1 {l1 swl}   XRl2 {l1 l2}    XRl3 {l3 l2}    XRl4 {l3 l4}
+    XRl5 {l5 l4}    XRl6 {l5 l6}    XRl7 {l7 l6}    XRl8 {l7 l8}
+    XRl9 {l9 l8}    XRl10 {l9 l10}  XRl11 {l11 l10} XRl12 {l11 l12}
+    XRl13 {l13 l12} XRl14 {l13 l14} XRl15 {l15 l14} XRl16 {l15 vss}
+    dummy {vss vss}
+}
 
-set ports {vdig vss vref clk bit vg}
-set named {m1 m2 m3 s1 s2 s3 sw swl clkn clkp d1 d2 mr sn sp rclkp rclkn ri1 ri2 e1 vlow}
+# Edge compensation capacitor, top plate first, held over the strips at its tap
+set mim {XCt4 t4 swc}
+
+set ports {vdig vss vref vdrv clk bit vg}
+set named {m1 m2 m3 s1 s2 s3 sw swl swc t4 clkn clkp d1 d2 mr sn sp rclkp rclkn ri1 ri2 e1 vlow}
 
 set device_gap 0.5
 set well_gap 2.6
@@ -128,7 +160,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 # 0.2 um cut with both metals 0.05 um wider in x and 0.01 um in y
 proc via {cut x y} {
-    lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $cut] below above
+    lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
+        via4 {metal4 metal5}} $cut] below above
     foreach layer [list $below $above] {
         rect $layer [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
     }
@@ -147,6 +180,16 @@ proc stack {x y side} {
 
 proc cut {name x y} {
     rect $name [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Nets on the top track run above the rows and the strips
+proc track_y {net} {
+    global tracks channel pitch over_y
+    set track [dict get $tracks $net]
+    if {$track eq "top"} {
+        return $over_y
+    }
+    return [expr {$channel + $track * $pitch}]
 }
 
 proc label_at {cell name} {
@@ -234,7 +277,7 @@ set placed {}
 foreach {name nets} $columns {
     if {$name eq "well"} {
         if {$group ne ""} {
-            set gap_x [expr {$x - $device_gap + ($device_gap + $well_gap) / 2.0}]
+            dict set gap_x $nets [expr {$x - $device_gap + ($device_gap + $well_gap) / 2.0}]
             set x [expr {$x + $well_gap}]
         }
         set group $nets
@@ -275,7 +318,12 @@ set n_edge 1.3
 set n_gate [snap [expr {$n_edge + $n_reach}]]
 set n_jog [expr {$n_gate + 0.6}]
 set channel [expr {$n_gate + 0.3}]
-set track_count [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
+set track_count 0
+dict for {net track} $tracks {
+    if {[string is integer $track]} {
+        set track_count [expr {max($track_count, $track + 1)}]
+    }
+}
 set p_jog [expr {$channel + ($track_count - 1) * $pitch + 0.5}]
 set p_gate [snap [expr {$p_jog + 0.6}]]
 set p_edge [expr {$p_gate + $p_reach}]
@@ -378,51 +426,120 @@ dict for {net ends} $links {
 # RESISTOR ARRAY
 # One generator call keeps the strips identical. They sit 0.3 um apart so that the pSD
 # and EXTBlock that mark_rppd.py adds over each body merge instead of leaving a slot.
-set row [lsearch -exact $sizes XR]
-lassign [lrange $sizes [expr {$row + 2}] [expr {$row + 3}]] res_w res_l
-foreach name {XRl1 XRl2} {
-    set row [lsearch -exact $sizes $name]
-    if {[lrange $sizes [expr {$row + 2}] [expr {$row + 3}]] ne [list $res_w $res_l]} {
-        error "$name differs from XR, but the strips must be alike"
+set units {}
+foreach {name nets} $strips {
+    if {$name ne "dummy"} {
+        lappend units $name
     }
 }
+set row [lsearch -exact $sizes [lindex $units 0]]
+lassign [lrange $sizes [expr {$row + 2}] [expr {$row + 3}]] res_w res_l
+foreach name $units {
+    set row [lsearch -exact $sizes $name]
+    if {$row < 0 || [lrange $sizes [expr {$row + 2}] [expr {$row + 3}]] ne [list $res_w $res_l]} {
+        error "$name differs from [lindex $units 0], but the strips must be alike"
+    }
+}
+set strip_count [expr {[llength $strips] / 2}]
 box values 0 0 0 0
-magic::gencell sg13g2::rppd xres w $res_w l $res_l nx [llength $strips] guard 0 bar 0 res_spacing 0.3
+magic::gencell sg13g2::rppd xres w $res_w l $res_l nx $strip_count guard 0 bar 0 res_spacing 0.3
 select cell xres
 lassign [box values] x0 y0
 lassign [label_at xres R2_0] strip_x strip_y
 move to [snap [expr {$right_edge + 3.0 + $x0 - $strip_x + $res_w / 2.0}]] \
     [snap [expr {$channel - 0.75 + $y0 - $strip_y}]]
 select clear
-set vss_y [expr {$n_edge - 0.9}]
-set index 0
-foreach name $strips {
-    lassign [label_at xres R1_$index] strip_x top_y
-    lassign [label_at xres R2_$index] strip_x bottom_y
-    dict set strip_at $name [list $strip_x $bottom_y $top_y]
-    if {$name eq "dummy"} {
-        rect metal2 [expr {$strip_x - 0.18}] $vss_y [expr {$strip_x + 0.18}] [expr {$top_y + 0.18}]
-        via via1 $strip_x $vss_y
-    }
-    incr index
-}
-set array_right [expr {$strip_x + 1.0}]
 
-lassign [dict get $strip_at XR] x bottom_y top_y
-lappend pins sw $x $bottom_y 0
-rect metal2 [expr {$x - 0.18}] $top_y [expr {$x + 0.18}] [expr {$top_y + 1.2}]
-set vg_box [list [expr {$x - 0.18}] [expr {$top_y + 0.7}] [expr {$x + 0.18}] [expr {$top_y + 1.2}]]
-lassign [dict get $strip_at XRl1] x bottom_y top_y
-lappend pins swl $x $bottom_y 0
-set leg_left $x
-lassign [dict get $strip_at XRl2] x bottom_y top_y
-foreach end [list $leg_left $x] {
-    via via2 $end $top_y
-    rect metal2 [expr {$end - 0.18}] [expr {$top_y - 0.25}] [expr {$end + 0.18}] [expr {$top_y + 0.25}]
+set vss_y [expr {$n_edge - 0.9}]
+set heads [dict create]
+set head_x {}
+for {set index 0} {$index < $strip_count} {incr index} {
+    lassign [label_at xres R2_$index] x bottom_y
+    lassign [label_at xres R1_$index] x top_y
+    lappend head_x $x
+    foreach net [lindex $strips [expr {2 * $index + 1}]] y [list $bottom_y $top_y] {
+        dict lappend heads $net $x $y
+    }
+    if {[lindex $strips [expr {2 * $index}]] eq "dummy"} {
+        rect metal2 [expr {$x - 0.18}] $vss_y [expr {$x + 0.18}] [expr {$top_y + 0.18}]
+        via via1 $x $vss_y
+    }
 }
-rect metal3 [expr {$leg_left - 0.15}] [expr {$top_y - 0.15}] [expr {$x + 0.15}] [expr {$top_y + 0.15}]
-rect metal2 [expr {$x - 0.18}] $vss_y [expr {$x + 0.18}] $bottom_y
-via via1 $x $vss_y
+set array_right [expr {$x + 1.0}]
+set over_y [expr {max($top_y + 1.2, $p_edge + 2.0)}]
+
+# Neighbouring heads on one net are joined on both of their metals
+for {set index 1} {$index < $strip_count} {incr index} {
+    set left_nets [lindex $strips [expr {2 * $index - 1}]]
+    set right_nets [lindex $strips [expr {2 * $index + 1}]]
+    foreach end {0 1} y [list $bottom_y $top_y] {
+        if {[lindex $left_nets $end] eq [lindex $right_nets $end]} {
+            set x1 [lindex $head_x [expr {$index - 1}]]
+            set x2 [lindex $head_x $index]
+            rect metal1 [expr {$x1 - 0.23}] [expr {$y - 0.145}] [expr {$x2 + 0.23}] [expr {$y + 0.145}]
+            rect metal2 [expr {$x1 - 0.18}] [expr {$y - 0.185}] [expr {$x2 + 0.18}] [expr {$y + 0.185}]
+        }
+    }
+}
+
+# String ends with a track reach it like a device contact
+dict for {net ends} $heads {
+    if {[dict exists $tracks $net]} {
+        lappend pins $net {*}[lrange $ends 0 1] 0
+    }
+}
+
+# vg leaves on metal2 across the rail at the bottom edge
+lassign [dict get $heads vg] x y
+set bottom_edge [expr {$n_edge - 1.3}]
+rect metal2 [expr {$x - 0.18}] $bottom_edge [expr {$x + 0.18}] $y
+dict set label_box vg [list [expr {$x - 0.18}] $bottom_edge [expr {$x + 0.18}] [expr {$bottom_edge + 0.5}] metal2]
+
+# EDGE COMPENSATION
+# The MIM sits over the strips just above its tap. The top plate's TopMetal1 comes down
+# onto a metal5 island over the joined heads, and a via stack drops from it to their
+# metal2. The bottom plate takes its net on metal5 from the gap before the array.
+lassign $mim cap top_net bottom_net
+set row [lsearch -exact $sizes $cap]
+lassign [lrange $sizes [expr {$row + 2}] [expr {$row + 3}]] cap_w cap_l
+lassign [dict get $heads $top_net] left_x tap_y right_x
+set tap_x [expr {($left_x + $right_x) / 2.0}]
+set island_top [expr {$tap_y + 1.4}]
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim xcap w $cap_w l $cap_l
+select cell xcap
+lassign [box values] x0 y0 x1 y1
+set plate_half_w [expr {($x1 - $x0) / 2.0}]
+set plate_half_h [expr {($y1 - $y0) / 2.0}]
+set cap_y [expr {$island_top + 0.3 + $plate_half_h}]
+move to [snap [expr {$tap_x - $plate_half_w}]] [snap [expr {$cap_y - $plate_half_h}]]
+select clear
+lassign [label_at xcap C1] top_x top_y_plate
+if {abs($top_x - $tap_x) > 0.01 || abs($top_y_plate - $cap_y) > 0.01} {
+    error "$cap top plate not centred over its tap"
+}
+
+foreach cut {via2 via3 via4} {
+    via $cut $tap_x $tap_y
+}
+foreach layer {metal3 metal4} {
+    rect $layer [expr {$tap_x - 0.15}] [expr {$tap_y - 0.25}] [expr {$tap_x + 0.15}] [expr {$tap_y + 0.25}]
+}
+rect metal5 [expr {$tap_x - 0.5}] [expr {$tap_y - 0.4}] [expr {$tap_x + 0.5}] $island_top
+rect via5 [expr {$tap_x - 0.31}] [expr {$island_top - 0.81}] [expr {$tap_x + 0.31}] [expr {$island_top - 0.19}]
+rect metal6 [expr {$tap_x - 0.82}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.82}] $cap_y
+dict set label_box $top_net [list [expr {$left_x - 0.18}] [expr {$tap_y - 0.185}] \
+    [expr {$left_x + 0.18}] [expr {$tap_y + 0.185}] metal2]
+
+set reach [dict create clk 0.3 bit 0.3]
+set bottom_x [expr {$right_edge + 1.0}]
+dict set reach $bottom_net $bottom_x
+set bottom_track [track_y $bottom_net]
+via via3 $bottom_x $bottom_track
+via via4 $bottom_x $bottom_track
+rect metal4 [expr {$bottom_x - 0.15}] [expr {$bottom_track - 0.25}] [expr {$bottom_x + 0.15}] [expr {$bottom_track + 0.25}]
+rect metal5 [expr {$bottom_x - 0.15}] [expr {$bottom_track - 0.11}] [expr {$bottom_x + 0.15}] [expr {$cap_y + 0.15}]
+rect metal5 [expr {$bottom_x - 0.15}] [expr {$cap_y - 0.15}] [expr {$tap_x - $plate_half_w + 0.3}] [expr {$cap_y + 0.15}]
 
 # RAILS AND WELLS
 # Tap strips under metal1 rails, 0.6 um beyond the contact edges. The NMOS rail runs on
@@ -449,19 +566,21 @@ foreach {xc group nmos nnets pmos pnets} $placed {
     }
     set span($group) [list [lindex $span($group) 0] [expr {$xc + $half}]]
 }
-foreach group {vdig vref} {
+foreach group {vdig vdrv vref} {
     lassign $span($group) left right
     rail $group nsub [expr {$left - 0.2}] [expr {$right + 0.2}] $p_edge 1
     rect nwell [expr {$left - 0.5}] [expr {$p_jog + 0.3}] [expr {$right + 0.5}] [expr {$p_edge + 1.45}]
 }
-rect metal1 [expr {$gap_x - 0.3}] [expr {$p_edge + 0.5}] [lindex $span(vref) 0] [expr {$p_edge + 1.3}]
 
-# vref reaches the channel in the gap between the wells
-via via1 $gap_x [expr {$p_edge + 0.9}]
-lappend pins vref $gap_x [expr {$p_edge + 0.9}] 0
+# vref reaches the channel in the gap before the vdrv well, on metal2 over the vdrv rail
+set drop_x [dict get $gap_x vdrv]
+set run_y [expr {$p_edge + 1.05}]
+set vref_left [lindex $span(vref) 0]
+rect metal2 [expr {$drop_x - 0.15}] [expr {$run_y - 0.2}] [expr {$vref_left + 0.15}] [expr {$run_y + 0.2}]
+via via1 $vref_left $run_y
+lappend pins vref $drop_x $run_y 0
 
 # CHANNEL
-set reach [dict create clk 0.3 bit 0.3]
 set spans [dict create]
 foreach {net x y jog} $pins {
     if {![dict exists $tracks $net]} {
@@ -473,10 +592,10 @@ dict for {net x} $reach {
     dict lappend spans $net $x
 }
 foreach {net x y jog} $pins {
-    set track_y [expr {$channel + [dict get $tracks $net] * $pitch}]
+    set track_y [track_y $net]
     set beyond [expr {$track_y > $y ? 0.145 : -0.145}]
     if {[llength $jog] == 1} {
-        stack $x $y [expr {$track_y > $y ? -1 : 1}]
+        stack $x $y [expr {$y > $channel ? 1 : -1}]
         set layer metal4
         set from [expr {$y - $beyond}]
         cut via3 $x $track_y
@@ -511,11 +630,11 @@ foreach {net layer x half low high} $shapes {
 }
 
 dict for {net xs} $spans {
-    set track_y [expr {$channel + [dict get $tracks $net] * $pitch}]
+    set track_y [track_y $net]
     set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
     set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
     dict for {other other_xs} $spans {
-        if {$other ne $net && [dict get $tracks $other] == [dict get $tracks $net]
+        if {$other ne $net && [dict get $tracks $other] eq [dict get $tracks $net]
                 && [tcl::mathfunc::min {*}$other_xs] - 0.15 < $right + 0.21
                 && [tcl::mathfunc::max {*}$other_xs] + 0.15 > $left - 0.21} {
             error "$net and $other overlap on track [dict get $tracks $net]"
@@ -527,7 +646,6 @@ dict for {net xs} $spans {
 }
 
 # LABELS
-dict set label_box vg [list {*}$vg_box metal2]
 foreach net [concat $ports $named] {
     lassign [dict get $label_box $net] x1 y1 x2 y2 layer
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
