@@ -115,9 +115,10 @@ XRl16 l15 vss vss rppd w=0.5u l=14.5u
 * DAC EDGE COMPENSATION
 * Left alone, the line delivers its charge into vg over a tail of several hundred ps that spills
 * into the next cycle. One MIM unit from swc, which switches with sw, kicks the middle tap at the
-* switching instant. It is about four times the value that would make t4 a compensated divider,
-* so the current's edge puts after the cycle boundary as much charge as it lacks before it.
-XCt4 t4 swc cap_cmim w=2u l=2.2u
+* switching instant. It is several times the value that would make t4 a compensated divider,
+* so the current's edge puts after the cycle boundary as much charge as it lacks before it. Its
+* size was set on the drawn slice, whose tap wiring adds about 0.5 fF to each tap and 1.6 fF to t4.
+XCt4 t4 swc cap_cmim w=2.2u l=2.4u
 
 * COMPENSATION DRIVER ON VDRV
 * A copy of the switch inverter from the same gate node keeps swc in step with sw at every

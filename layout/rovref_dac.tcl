@@ -50,7 +50,7 @@ set sizes {
     XMswp sg13_lv_pmos 1.5  0.13 2
     XMswcn sg13_lv_nmos 1.0 0.13 2
     XMswcp sg13_lv_pmos 1.5 0.13 2
-    XCt4  cap_cmim     2.0  2.2  1
+    XCt4  cap_cmim     2.2  2.4  1
 }
 
 # DAC and leg units
