@@ -23,51 +23,63 @@ XMxn mr m1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMxp mr m1 vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
 
 * CLOCK ON VDRV
-* Every stage from the clock edge to the switch gates runs on vdrv, a copy of the reference
-* level from its own follower, so both DAC edges are launched by one edge and scale alike with
-* the level, while vref carries only the switches and resistors. rclkn takes two stages and rclkp one
-* stage sized for its drawn wire (about 3.4 fF), so the slave's PMOS and NMOS clock devices
-* open together.
-XMrn1 ri1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMrp1 ri1 clk vdrv vdrv sg13_lv_pmos w=1u l=0.13u
-XMrn2 rclkp ri1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMrp2 rclkp ri1 vdrv vdrv sg13_lv_pmos w=0.7u l=0.13u      ; its rise opens the slave's NMOS side, so it sets the skew
-XMrn3 ri2 ri1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMrp3 ri2 ri1 vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-XMrn4 rclkn ri2 vss vss sg13_lv_nmos w=1.2u l=0.13u
-XMrp4 rclkn ri2 vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u
+* Three stages make rclkn, so its edge comes from a vdrv stage with a sharp input and
+* scales with the process rather than following the 200 ps clock ramp.
+XMri1n ri1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMri1p ri1 clk vdrv vdrv sg13_lv_pmos w=1u l=0.13u
+XMri2n ri2 ri1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMri2p ri2 ri1 vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+XMrn1 rclkn ri2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMrp1 rclkn ri2 vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u
+XMrn2 rclkp rclkn vss vss sg13_lv_nmos w=1u l=0.13u
+XMrp2a rclkp rclkn vdrv vdrv sg13_lv_pmos w=0.91u l=0.13u
+XMrp2b rclkp rclkn vdrv vdrv sg13_lv_pmos w=0.91u l=0.13u
+XMrp2c rclkp rclkn vdrv vdrv sg13_lv_pmos w=0.91u l=0.13u
+XMrp2d rclkp rclkn vdrv vdrv sg13_lv_pmos w=0.91u l=0.13u
 
 * SLAVE LATCH ON VDRV
-* Clocked inverter rather than a transmission gate, which passes a rising edge on its PMOS
-* alone above vdrv - Vtn and so skews the edges at the 0.9 V level.
-XMsdn s1 mr sn vss sg13_lv_nmos w=0.6u l=0.13u
-XMscn sn rclkp vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMsdp s1 mr sp vdrv sg13_lv_pmos w=1.2u l=0.13u
-XMscp sp rclkn vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u
-XMsin s2 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMsip s2 s1 vdrv vdrv sg13_lv_pmos w=1u l=0.13u
+* The DAC's rising edge runs through the slave PMOS (opened by rclkn), the d2 NMOS and the
+* switch PMOS; its falling edge through rclkp, the slave NMOS, the d2 PMOS and the switch
+* NMOS. The sizes hold the two sums equal at 0.9 and 1.2 V and over the corners.
+* A PMOS of 0.13 um length moves its current by about 2% for 2 nm of length, a mismatch
+* that width does not reduce, so every PMOS on the edge paths is four separate devices
+* whose length errors average. Draw them as separate devices, not as fingers of one.
+XMscn s1 rclkp sn vss sg13_lv_nmos w=3.17u l=0.13u
+XMsdn sn mr vss vss sg13_lv_nmos w=3.17u l=0.13u
+XMscpa s1 rclkn sp vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMscpb s1 rclkn sp vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMscpc s1 rclkn sp vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMscpd s1 rclkn sp vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMsdpa sp mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMsdpb sp mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMsdpc sp mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMsdpd sp mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMsin s2 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMsip s2 s1 vdrv vdrv sg13_lv_pmos w=0.3u l=0.13u
 XMsfn s3 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; weak keeper
 XMsfp s3 s2 vdrv vdrv sg13_lv_pmos w=0.15u l=0.13u
 XMskn s3 rclkn s1 vss sg13_lv_nmos w=0.15u l=0.13u
 XMskp s3 rclkp s1 vdrv sg13_lv_pmos w=0.15u l=0.13u
 
 * DRIVER ON VDRV
-XMd1n d1 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMd1p d1 s2 vdrv vdrv sg13_lv_pmos w=1u l=0.13u
-XMd2n d2 d1 vss vss sg13_lv_nmos w=1u l=0.13u
-XMd2p d2 d1 vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+XMd2n d2 s1 vss vss sg13_lv_nmos w=2.4u l=0.13u
+XMd2pa d2 s1 vdrv vdrv sg13_lv_pmos w=1.13u l=0.13u
+XMd2pb d2 s1 vdrv vdrv sg13_lv_pmos w=1.13u l=0.13u
+XMd2pc d2 s1 vdrv vdrv sg13_lv_pmos w=1.13u l=0.13u
+XMd2pd d2 s1 vdrv vdrv sg13_lv_pmos w=1.13u l=0.13u
 
 * SWITCH
 XMswn sw d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMswp sw d2 vref vref sg13_lv_pmos w=3u l=0.13u ng=2
+XMswpa sw d2 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=2
+XMswpb sw d2 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=2
 
 * COMPLEMENTARY LEG
-* Its own driver from s2 keeps its load off d1 and d2. A switch of half the width has twice
+* Its own driver from s2 keeps its load off s1 and d2. A switch of half the width has twice
 * the on-resistance, so the leg draws what the DAC resistor draws with vg at half the level.
-XMe1n e1 s2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMe1p e1 s2 vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
-XMsln swl e1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
-XMslp swl e1 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=2
+XMe1n d1 s2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMe1p d1 s2 vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u
+XMsln swl d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+XMslp swl d1 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=2
 
 * LOW-REFERENCE CLAMP
 * While vref is below about 0.5 V the switch PMOS cannot hold sw, and vg pulls it
@@ -124,6 +136,7 @@ XCt4 t4 swc cap_cmim w=2.2u l=2.4u
 * A copy of the switch inverter from the same gate node keeps swc in step with sw at every
 * corner and level, and draws the kick's charge from vdrv rather than from vref.
 XMswcn swc d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMswcp swc d2 vdrv vdrv sg13_lv_pmos w=3u l=0.13u ng=2
+XMswcpa swc d2 vdrv vdrv sg13_lv_pmos w=1.5u l=0.13u ng=2
+XMswcpb swc d2 vdrv vdrv sg13_lv_pmos w=1.5u l=0.13u ng=2
 
 .ends rovref_dac
