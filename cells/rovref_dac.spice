@@ -43,17 +43,19 @@ XMrp2d rclkp rclkn vdrv vdrv sg13_lv_pmos w=0.91u l=0.13u
 * NMOS. The sizes hold the two sums equal at 0.9 and 1.2 V and over the corners.
 * A PMOS of 0.13 um length moves its current by about 2% for 2 nm of length, a mismatch
 * that width does not reduce, so every PMOS on the edge paths is four separate devices
-* whose length errors average. Draw them as separate devices, not as fingers of one.
+* whose length errors average. Draw them as separate devices, not as fingers of one. The
+* slave PMOS side is four stacks, each with its own middle node, so that each joins its two
+* devices on a short metal2 link in the layout.
 XMscn s1 rclkp sn vss sg13_lv_nmos w=3.17u l=0.13u
 XMsdn sn mr vss vss sg13_lv_nmos w=3.17u l=0.13u
-XMscpa s1 rclkn sp vdrv sg13_lv_pmos w=1.43u l=0.13u
-XMscpb s1 rclkn sp vdrv sg13_lv_pmos w=1.43u l=0.13u
-XMscpc s1 rclkn sp vdrv sg13_lv_pmos w=1.43u l=0.13u
-XMscpd s1 rclkn sp vdrv sg13_lv_pmos w=1.43u l=0.13u
-XMsdpa sp mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
-XMsdpb sp mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
-XMsdpc sp mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
-XMsdpd sp mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMscpa s1 rclkn spa vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMscpb s1 rclkn spb vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMscpc s1 rclkn spc vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMscpd s1 rclkn spd vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMsdpa spa mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMsdpb spb mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMsdpc spc mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
+XMsdpd spd mr vdrv vdrv sg13_lv_pmos w=1.43u l=0.13u
 XMsin s2 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMsip s2 s1 vdrv vdrv sg13_lv_pmos w=0.3u l=0.13u
 XMsfn s3 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; weak keeper

@@ -17,28 +17,38 @@ set sizes {
     XPvl  sg13_lv_pmos 0.3  0.13 1
     XMxn  sg13_lv_nmos 0.3  0.13 1
     XMxp  sg13_lv_pmos 0.6  0.13 1
-    XMrn1 sg13_lv_nmos 0.5  0.13 1
-    XMrp1 sg13_lv_pmos 1.0  0.13 1
-    XMrn2 sg13_lv_nmos 0.5  0.13 1
-    XMrp2 sg13_lv_pmos 0.7  0.13 1
-    XMrn3 sg13_lv_nmos 0.6  0.13 1
-    XMrp3 sg13_lv_pmos 2.0  0.13 1
-    XMrn4 sg13_lv_nmos 1.2  0.13 1
-    XMrp4 sg13_lv_pmos 1.2  0.13 1
-    XMsdn sg13_lv_nmos 0.6  0.13 1
-    XMsdp sg13_lv_pmos 1.2  0.13 1
-    XMscn sg13_lv_nmos 0.6  0.13 1
-    XMscp sg13_lv_pmos 1.2  0.13 1
-    XMsin sg13_lv_nmos 0.5  0.13 1
-    XMsip sg13_lv_pmos 1.0  0.13 1
+    XMri1n sg13_lv_nmos 0.5  0.13 1
+    XMri1p sg13_lv_pmos 1.0  0.13 1
+    XMri2n sg13_lv_nmos 1.0  0.13 1
+    XMri2p sg13_lv_pmos 2.0  0.13 1
+    XMrn1 sg13_lv_nmos 0.6  0.13 1
+    XMrp1 sg13_lv_pmos 1.2  0.13 1
+    XMrn2 sg13_lv_nmos 1.0  0.13 1
+    XMrp2a sg13_lv_pmos 0.91 0.13 1
+    XMrp2b sg13_lv_pmos 0.91 0.13 1
+    XMrp2c sg13_lv_pmos 0.91 0.13 1
+    XMrp2d sg13_lv_pmos 0.91 0.13 1
+    XMscn sg13_lv_nmos 3.17 0.13 1
+    XMsdn sg13_lv_nmos 3.17 0.13 1
+    XMscpa sg13_lv_pmos 1.43 0.13 1
+    XMscpb sg13_lv_pmos 1.43 0.13 1
+    XMscpc sg13_lv_pmos 1.43 0.13 1
+    XMscpd sg13_lv_pmos 1.43 0.13 1
+    XMsdpa sg13_lv_pmos 1.43 0.13 1
+    XMsdpb sg13_lv_pmos 1.43 0.13 1
+    XMsdpc sg13_lv_pmos 1.43 0.13 1
+    XMsdpd sg13_lv_pmos 1.43 0.13 1
+    XMsin sg13_lv_nmos 0.3  0.13 1
+    XMsip sg13_lv_pmos 0.3  0.13 1
     XMsfn sg13_lv_nmos 0.15 0.13 1
     XMsfp sg13_lv_pmos 0.15 0.13 1
     XMskn sg13_lv_nmos 0.15 0.13 1
     XMskp sg13_lv_pmos 0.15 0.13 1
-    XMd1n sg13_lv_nmos 0.5  0.13 1
-    XMd1p sg13_lv_pmos 1.0  0.13 1
-    XMd2n sg13_lv_nmos 1.0  0.13 1
-    XMd2p sg13_lv_pmos 2.0  0.13 1
+    XMd2n sg13_lv_nmos 2.4  0.13 1
+    XMd2pa sg13_lv_pmos 1.13 0.13 1
+    XMd2pb sg13_lv_pmos 1.13 0.13 1
+    XMd2pc sg13_lv_pmos 1.13 0.13 1
+    XMd2pd sg13_lv_pmos 1.13 0.13 1
     XMe1n sg13_lv_nmos 0.3  0.13 1
     XMe1p sg13_lv_pmos 0.6  0.13 1
     XMsln sg13_lv_nmos 0.5  0.13 2
@@ -47,9 +57,11 @@ set sizes {
     XMrlo sg13_lv_nmos 0.3  0.13 1
     XMxlo sg13_lv_nmos 0.3  0.13 1
     XMswn sg13_lv_nmos 1.0  0.13 2
-    XMswp sg13_lv_pmos 1.5  0.13 2
+    XMswpa sg13_lv_pmos 0.75 0.13 2
+    XMswpb sg13_lv_pmos 0.75 0.13 2
     XMswcn sg13_lv_nmos 1.0 0.13 2
-    XMswcp sg13_lv_pmos 1.5 0.13 2
+    XMswcpa sg13_lv_pmos 0.75 0.13 2
+    XMswcpb sg13_lv_pmos 0.75 0.13 2
     XCt4  cap_cmim     2.2  2.4  1
 }
 
@@ -80,30 +92,43 @@ set columns {
     well vdrv
     XMxn  {mr m1 vss}       XMxp  {mr m1 vdrv}
     XMxlo {mr vlow vss}     - {}
-    XMrn3 {ri2 ri1 vss}     XMrp3 {ri2 ri1 vdrv}
-    XMrn4 {rclkn ri2 vss}   XMrp4 {rclkn ri2 vdrv}
-    XMrn1 {ri1 clk vss}     XMrp1 {ri1 clk vdrv}
+    XMri1n {ri1 clk vss}    XMri1p {ri1 clk vdrv}
     XMrlo {ri1 vlow vss}    - {}
-    XMrn2 {rclkp ri1 vss}   XMrp2 {rclkp ri1 vdrv}
+    XMri2n {ri2 ri1 vss}    XMri2p {ri2 ri1 vdrv}
+    XMrn1 {rclkn ri2 vss}   XMrp1 {rclkn ri2 vdrv}
+    XMrn2 {rclkp rclkn vss} XMrp2a {rclkp rclkn vdrv}
+    - {}                    XMrp2b {rclkp rclkn vdrv}
+    - {}                    XMrp2c {rclkp rclkn vdrv}
+    - {}                    XMrp2d {rclkp rclkn vdrv}
     space 0.4
     XMskn {s3 rclkn s1}     XMskp {s3 rclkp s1 -0.65}
-    XMscn {vss rclkp sn}    XMscp {vdrv rclkn sp}
-    XMsdn {sn mr s1}        XMsdp {sp mr s1}
+    XMscn {s1 rclkp sn}     XMscpa {s1 rclkn spa}
+    XMsdn {sn mr vss}       XMsdpa {spa mr vdrv}
+    - {}                    XMscpb {s1 rclkn spb}
+    - {}                    XMsdpb {spb mr vdrv}
+    - {}                    XMscpc {s1 rclkn spc}
+    - {}                    XMsdpc {spc mr vdrv}
+    - {}                    XMscpd {s1 rclkn spd}
+    - {}                    XMsdpd {spd mr vdrv}
     XMsin {s2 s1 vss}       XMsip {s2 s1 vdrv}
     XMsfn {s3 s2 vss}       XMsfp {s3 s2 vdrv}
-    XMd1n {d1 s2 vss}       XMd1p {d1 s2 vdrv}
-    XMe1n {e1 s2 vss}       XMe1p {e1 s2 vdrv}
-    XMd2n {d2 d1 vss}       XMd2p {d2 d1 vdrv}
-    XMswcn {swc d2 vss}     XMswcp {swc d2 vdrv}
+    XMe1n {d1 s2 vss}       XMe1p {d1 s2 vdrv}
+    XMd2n {d2 s1 vss}       XMd2pa {d2 s1 vdrv}
+    - {}                    XMd2pb {d2 s1 vdrv}
+    - {}                    XMd2pc {d2 s1 vdrv}
+    - {}                    XMd2pd {d2 s1 vdrv}
+    XMswcn {swc d2 vss}     XMswcpa {swc d2 vdrv}
+    - {}                    XMswcpb {swc d2 vdrv}
     well vref
-    XMsln {swl e1 vss}      XMslp {swl e1 vref}
+    XMsln {swl d1 vss}      XMslp {swl d1 vref}
     space 1.0
     XMswo {sw vlow vss}     - {}
-    XMswn {sw d2 vss}       XMswp {sw d2 vref}
+    XMswn {sw d2 vss}       XMswpa {sw d2 vref}
+    - {}                    XMswpb {sw d2 vref}
 }
 
 # Nets between neighbouring contacts of one row, joined on metal2 beside the contacts
-set local {sn sp}
+set local {sn spa spb spc spd}
 
 # CHANNEL TRACKS
 # Track 0 is the lowest. Nets that share a track must not overlap in x. rclkp comes from
@@ -114,8 +139,8 @@ set local {sn sp}
 set tracks {
     bit 0   m2 0    vlow 0
     clkn 1  ri2 1   rclkp 1 s2 1    sw 1
-    clk 2   s1 2    d1 2    swc 2
-    clkp 3  vref 3  ri1 3   s3 3    e1 3
+    clk 2   s1 2    swc 2
+    clkp 3  vref 3  ri1 3   s3 3    d1 3
     m1 4    rclkn 4
     m3 5    mr 5    d2 5
     swl top
@@ -141,7 +166,7 @@ set strips {
 set mim {XCt4 t4 swc}
 
 set ports {vdig vss vref vdrv clk bit vg}
-set named {m1 m2 m3 s1 s2 s3 sw swl swc t4 clkn clkp d1 d2 mr sn sp rclkp rclkn ri1 ri2 e1 vlow}
+set named {m1 m2 m3 s1 s2 s3 sw swl swc t4 clkn clkp d1 d2 mr sn spa spb spc spd rclkp rclkn ri1 ri2 vlow}
 
 set device_gap 0.5
 set well_gap 2.6
@@ -309,7 +334,9 @@ set right_edge [expr {$x - $device_gap}]
 set n_reach 0.0
 set p_reach 0.0
 foreach {xc group nmos nnets pmos pnets} $placed {
-    set n_reach [expr {max($n_reach, [dict get $device $nmos yg] - [dict get $device $nmos edge])}]
+    if {$nmos ne "-"} {
+        set n_reach [expr {max($n_reach, [dict get $device $nmos yg] - [dict get $device $nmos edge])}]
+    }
     if {$pmos ne "-"} {
         set p_reach [expr {max($p_reach, [dict get $device $pmos edge] - [dict get $device $pmos yg])}]
     }
@@ -328,7 +355,9 @@ set p_jog [expr {$channel + ($track_count - 1) * $pitch + 0.5}]
 set p_gate [snap [expr {$p_jog + 0.6}]]
 set p_edge [expr {$p_gate + $p_reach}]
 foreach {xc group nmos nnets pmos pnets} $placed {
-    place $nmos $xc $n_gate
+    if {$nmos ne "-"} {
+        place $nmos $xc $n_gate
+    }
     if {$pmos ne "-"} {
         place $pmos $xc $p_gate
     }
