@@ -40,7 +40,8 @@ XMrp2d rclkp rclkn vdrv vdrv sg13_lv_pmos w=0.91u l=0.13u
 * SLAVE LATCH ON VDRV
 * The DAC's rising edge runs through the slave PMOS (opened by rclkn), the d2 NMOS and the
 * switch PMOS; its falling edge through rclkp, the slave NMOS, the d2 PMOS and the switch
-* NMOS. The sizes hold the two sums equal at 0.9 and 1.2 V and over the corners.
+* NMOS. The rising path has one stage fewer, and PMOS and NMOS slow apart as the level falls,
+* so no sizing holds the two sums equal at both levels; the switch NMOS sets the balance.
 * A PMOS of 0.13 um length moves its current by about 2% for 2 nm of length, a mismatch
 * that width does not reduce, so every PMOS on the edge paths is four separate devices
 * whose length errors average. Draw them as separate devices, not as fingers of one. The
@@ -71,7 +72,9 @@ XMd2pc d2 s1 vdrv vdrv sg13_lv_pmos w=1.13u l=0.13u
 XMd2pd d2 s1 vdrv vdrv sg13_lv_pmos w=1.13u l=0.13u
 
 * SWITCH
-XMswn sw d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* The PMOS pair sets the on-resistance with vref; the NMOS width trims the fall against the
+* rise: 1.7 um puts the extracted slice at +3.8 ps at 1.2 V and -3.4 ps at 0.9 V, typical.
+XMswn sw d2 vss vss sg13_lv_nmos w=1.7u l=0.13u ng=2
 XMswpa sw d2 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=2
 XMswpb sw d2 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=2
 
@@ -137,7 +140,7 @@ XCt4 t4 swc cap_cmim w=2.2u l=2.4u
 * COMPENSATION DRIVER ON VDRV
 * A copy of the switch inverter from the same gate node keeps swc in step with sw at every
 * corner and level, and draws the kick's charge from vdrv rather than from vref.
-XMswcn swc d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMswcn swc d2 vss vss sg13_lv_nmos w=1.7u l=0.13u ng=2
 XMswcpa swc d2 vdrv vdrv sg13_lv_pmos w=1.5u l=0.13u ng=2
 XMswcpb swc d2 vdrv vdrv sg13_lv_pmos w=1.5u l=0.13u ng=2
 

@@ -2,14 +2,17 @@ Crossings
 =========
 
 The three sign-off corners leave out the combinations of process, supply, temperature and
-passives that the specification's ranges allow. We ran the short benches of the whole
-circuit and the DAC slice's own bench once at twelve crossings, with ``make crossings``
+passives that the specification's ranges allow. The short benches of the whole circuit
+and the DAC slice's own bench were run once at twelve crossings, with ``make crossings``
 (``sweeps/crossings.toml`` and ``sweeps/dac_crossings.toml``, which add the corners of
 ``sweeps/corners.toml`` to ``signoff/rovref.toml`` and ``signoff/dac.toml``), and
 ``switching`` of the whole circuit at sf and fs, where the DAC's edges follow the N/P skew,
 and at the two crossings with vdig set against the process. CI does not run them.
 
-Every figure below is from those ``signoff sim`` runs of this revision, with the core and
+Every figure below is from those ``signoff sim`` runs of the previous revision, before the
+DAC slice's resistor strings, its driver supply (``rovref_drvsup``) and its resized slave
+and drivers; they were not repeated for this revision, except the DAC slice at the two
+passive crossings, whose figures are in the datasheet's DAC slice section. The runs had the core and
 the DAC slice extracted from their layouts and the bias and decoupling capacitor as
 schematics. The start-up figures are from the start-up runs of ``make nodesets``, which
 runs the same bench at every crossing.

@@ -214,17 +214,33 @@ the rppd sheet resistance. That is a gain error, which the ADC calibrates.
 DAC slice
 ---------
 
-The slice retimes ``bit`` in a master latch on vdig and a slave latch on vref. Every stage
-from the clock edge to the switch runs on vref, with the data crossing into vref half a
-cycle before the edge, so both DAC edges scale alike with the reference level. The
-switch drives the 60 kohm DAC resistor (0.5 um wide rppd) into ``vg``. In the 0 cycles
-the complementary leg, driven in opposition from the slave through its own driver, draws
-the same current through a half-width switch and two units of the DAC resistor in series
-to vss, so its load stays off the driver that sets the DAC's edges.
+The slice retimes ``bit`` in a master latch on vdig and a slave latch on vdrv. vdrv is a
+copy of the reference level from a replica-biased PMOS follower of its own
+(``rovref_drvsup``), so the slave, the drivers and the compensation driver draw nothing
+from vref; only the two switches and their resistor strings load it. The data cross into
+vdrv half a cycle before the clock edge. The switch drives the 60 kohm DAC resistor into
+``vg``. In the 0 cycles the complementary leg, driven in opposition from the slave through
+its own driver, draws the same current through a half-width switch and twice the DAC
+resistor to vss, so its load stays off the driver that sets the DAC's edges.
 
-The ``dac`` bench runs the extracted slice alone for 240 cycles of the PRBS9, with vref
-from a bench source through 100 ohm and the decap's schematic, and ``vg`` at half the
-level. The figures below are from ``signoff run signoff/dac.toml`` of this revision.
+The DAC resistor is a distributed RC line: 118 um of 0.5 um rppd with about 0.66 ns of
+delay, which the kit's model, lumping each strip's body at its ends, does not show. Every
+resistor of the slice is therefore a string of 14.5 um units, 8 for the DAC and 16 for
+the leg, in the schematic and the layout alike. Left alone, the line's slow tail puts part
+of each pulse's charge into the next cycle: the schematic slice read 0.998 mV at typical
+with 8 units and no compensation, 1.035 mV with 16 units (+3.7%, so 8 units represent the
+line) and 0.289 mV with the lumped strip (``dac`` bench, ``--schematic``, trial netlists
+of the earlier slice). One 2.2 x 2.4 um MIM unit from ``swc``, a copy of the switch
+inverter on vdrv driven from the same gate node, kicks the string's middle tap ``t4`` at
+each edge, so that the current's edge puts after the cycle boundary as much charge as it
+lacks before it. The MIM was sized on the extracted slice, whose tap wiring adds about
+1.6 fF to ``t4`` (``doc/failures.rst``).
+
+The ``dac`` bench runs the slice alone for 240 cycles of the PRBS9, with vref from a bench
+source through 100 ohm and the decap's schematic, vdrv from the driver supply's schematic,
+and ``vg`` at half the level. The figures below are from ``signoff sim signoff/dac.toml dac
+--corner typical,slow_cold,fast_hot`` of this revision, extracted slice; the sign-off run
+repeats the 1.2 V level.
 
 .. list-table::
    :header-rows: 1
@@ -235,47 +251,123 @@ level. The figures below are from ``signoff run signoff/dac.toml`` of this revis
      - fast_hot
      - Limit
    * - Per-cycle reference error, 1.2 V level (mV rms)
-     - 0.364
-     - 0.390
-     - 0.340
+     - 0.229
+     - 0.296
+     - 0.433
      - 0.5
+   * - Same with the linear spill also removed, 1.2 V level (mV rms)
+     - 0.050
+     - 0.056
+     - 0.066
+     -
    * - Per-cycle reference error, 0.9 V level (mV rms)
-     - 0.376
-     - 0.469
+     - 0.222
+     - 0.370
      - 0.328
      -
+   * - Same with the linear spill also removed, 0.9 V level (mV rms)
+     - 0.148
+     - 0.203
+     - 0.133
+     -
    * - Rise less fall, 1.2 V level (ps)
+     - +3.8
+     - +4.3
      - +0.9
-     - +2.9
-     - -5.1
      - +-1.5 (own, missed)
    * - Rise less fall, 0.9 V level (ps)
-     - -8.5
-     - -17.2
-     - -11.4
+     - -3.4
+     - -5.1
+     - -4.5
      - +-1.5 (own, missed)
+   * - Clock edge to switching instant, 1.2 / 0.9 V (ps)
+     - 387 / 684
+     - 498 / 1031
+     - 309 / 475
+     -
+   * - Charge drawn from vref per transition beyond the steady load, larger of rise and fall, 1.2 V level (fC)
+     - 15.0
+     - 14.5
+     - 16.6
+     - 10 (own, missed)
+   * - Same, 0.9 V level (fC)
+     - 10.0
+     - 10.2
+     - 10.7
+     -
    * - Mean charge of a 1, 1.2 V level (fC)
      - 247
      - 226
      - 270
      -
-   * - Current from vref, leg and logic included, 1.2 V level (uA)
-     - 13.0
-     - 12.1
-     - 14.1
+   * - Main-supply current of the slice and its driver supply, 1.2 V level (uA)
+     - 26.4
+     - 25.6
+     - 27.5
      -
 
-The rise-fall skew rows are missed. Both slave clocks come from one vref clock, but they
-differ by one inversion, so the DAC's rising path passes one more PMOS transition than
-its falling path, and their ratio moves with the level, process and temperature. The
-attempts are in ``doc/failures.rst``. At the crossings the skew spans -6.4 to +7.6 ps at
-1.2 V and -29 to +13 ps at 0.9 V (``doc/crossings.rst``).
+The slice holds ``ref_error`` at both levels and at every corner. At the passive crossings,
+where the MIM and the strips' own capacitance move apart (``sweeps/dac_crossings.toml``,
+same bench, extracted, 1.2 V level), it reads 0.352 mV at ss_passives_low and 0.249 mV at
+ff_passives_high, with skews of +4.2 and +0.9 ps and edge charges of 13.9 and 16.8 fC.
 
-A mismatch run of the ``dac`` bench (``signoff sim signoff/dac.toml dac --corner typical
---at level=1.2 --samples 20``, fixed seeds) gave a skew mean of +0.05 ps and a sigma of
-5.64 ps (-8.0 to +11.1 ps over the 20 samples), so 3 sigma is 17 ps. It ran on the slice
-before the low-reference clamps on ``ri1`` and ``mr`` were added, whose drains add about
-0.5 fF to nodes that both edges share. The per-cycle error spread from 0.357 to 0.399 mV.
+The schematic slice (``--schematic``, same command) reads higher, since its taps carry no
+wiring and the MIM was sized with the wiring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic slice)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Per-cycle reference error, 1.2 / 0.9 V level (mV rms)
+     - 0.536 / 0.436
+     - 0.903 / 0.736
+     - 0.227 / 0.201
+   * - Rise less fall, 1.2 / 0.9 V level (ps)
+     - +8.9 / +13.1
+     - +10.5 / +21.6
+     - +6.3 / +8.4
+   * - Clock edge to switching instant, 1.2 / 0.9 V (ps)
+     - 305 / 515
+     - 388 / 762
+     - 244 / 362
+   * - Edge charge, 1.2 V level (fC)
+     - 9.6
+     - 9.5
+     - 10.4
+
+The rise-fall skew rows are missed. The DAC's rising edge runs through the slave PMOS, the
+driver NMOS and the switch PMOS; its falling edge through the inverted slave clock, the
+slave NMOS, the driver PMOS and the switch NMOS. The rising path has one stage fewer, and
+PMOS and NMOS slow apart as the level falls, so every sizing knob moves the 0.9 V figure
+about twice as far as the 1.2 V one. The switch NMOS (1.7 um) is set so that the extracted
+slice misses at the two levels by about the same, 5.1 ps at worst. The schematic reads 5
+to 17 ps later on the rise: the extracted wiring on ``s1`` (12.7 fF), ``rclkn`` (10.7 fF),
+``mr`` and ``d2`` (about 8 fF each) slows the drawn slice by 80 to 270 ps, and the two
+paths do not carry it alike. The attempts are in ``doc/failures.rst``.
+
+The edge-charge row is missed. The pre-drivers on vdrv took the charge drawn from vref at a
+transition from about 50 fC to 15 fC. What is left is what the rising string stores from
+vref: the DAC string at a rise, the leg string at a fall. The schematic reads 9.5 to
+10.4 fC, as its taps carry no wiring.
+
+The short ``skew`` bench runs the same circuit for 8 warm-up and 32 measured cycles. Over 30
+mismatch samples at typical (``signoff sim signoff/dac.toml skew --corner typical``, fixed
+seeds, extracted slice) the skew's mean is +3.2 ps and its sigma 1.93 ps (-2.9 to +7.3 ps),
+so mean + 3 sigma is 8.9 ps against the own row's 4.5 ps, a miss. The review's slice had a
+sigma of 5.64 ps. Every PMOS on the two edge paths is now four separate devices, whose
+length errors average, and the slave and driver devices are wider; a single-ended launch
+leaves a sigma near 2 ps, and 1.5 ps needs a slave whose launch both edges share. The model's
+SNDR at the measured skew is in the section below. At the 0.9 V level the skew bench reads
+-4.1 ps at typical, against -3.4 ps from the 200 cycles of the ``dac`` bench.
+
+RE, the BFVF's degeneration (two 71 um strips of 1 um rppd), carries the inner loop's
+signal and is a line too. With RE cut into 8 units, the loop bench gave ``pm_bfvf`` of
+72.47 / 69.65 deg (no load / full load) at typical and 79.24 / 75.88 deg at slow_cold,
+against 72.33 / 69.49 and 79.10 / 75.73 deg with RE lumped (schematic core, trial
+netlist); the line moves the margin by 0.15 deg, so RE stays lumped.
 
 Per-cycle model
 ---------------
@@ -548,14 +640,17 @@ two 71 um strips, are one array of 1 um wide rppd strips with a dummy at each en
 
 .. image:: layout_dac.png
 
-The DAC slice is 5571 um2, drawn by ``layout/rovref_dac.tcl``. The picture shows it
-whole and turned at the top, and its device rows enlarged below. The devices stand in
-one row, each NMOS under its PMOS, with the vdig n-well of the master and clock buffers
-apart from the vref n-well of the slave, drivers, switches and leg. Straight metal2
-tracks in the channel join them. The DAC resistor and the leg's two units are 118 um
-strips of 0.5 um rppd side by side, the DAC resistor between the two leg units, with a
-shorted dummy at each end. ``signoff run signoff/dac.toml`` of this revision reports no
-DRC violation and an LVS match.
+The DAC slice is 86.84 x 20.43 um, 1774 um2, drawn by ``layout/rovref_dac.tcl`` (the
+slice before the strings was 45.8 x 121.7 um, 5571 um2). The picture shows it whole at the
+top and its device rows enlarged below. The devices stand in one row, each NMOS under its
+PMOS, in three n-wells: vdig for the clock buffers and the master, vdrv for the slave,
+drivers and compensation driver, and vref for the two switches. Straight metal2 tracks in
+the channel join them. The resistors are 27 strips of 0.5 um rppd, 14.5 um each, in one
+orientation: the DAC's 8 units, the leg's 16, a shorted dummy at each end and one between
+the DAC string and the leg. Each string folds away from its switch. ``swl`` leaves its
+column upwards and runs above the rows and the strips, away from ``sw``. The MIM stands
+over the strips at its tap ``t4``. ``signoff run signoff/dac.toml`` of this revision
+reports no DRC violation and an LVS match.
 
 The pictures are written by ``doc/layout_plot.py`` (``make plots``) from
 ``build/layout/rovref_core.gds`` and ``build/layout/rovref_dac.gds``.

@@ -225,10 +225,14 @@ of this project that covers each case.
        5 dB of SNDR. The schematic slice gave +23 ps against +0.9 ps extracted, so the
        balance rested on wiring capacitance.
      - high
-     - See the datasheet's DAC slice section for the slave as built and its figures.
+     - Partly fixed. Every PMOS on the two edge paths is four separate devices, the slave
+       and driver devices are wider, and the switch NMOS is set on the extracted string
+       slice. The sigma fell to 1.93 ps (30 samples, mean + 3 sigma 8.9 ps, still missed,
+       ``signoff/pending``), and the schematic still reads 5 to 17 ps above the extracted
+       slice, from the wiring on ``s1``, ``rclkn``, ``mr`` and ``d2``.
      - Own row ``skew_mismatch`` of the short ``skew`` bench (30 samples, 3 sigma within
-       4.5 ps at typical); ``skew`` and ``skew_low_level`` of ``dac``; a ``--schematic``
-       run of the skew at the three corners in the datasheet.
+       4.5 ps at typical); ``skew`` of ``dac`` and ``skew_low_level`` of ``skew``; a
+       ``--schematic`` run of the skew at the three corners in the datasheet.
    * - 28
      - A note gave 2 dB of SNDR for a skew of 3.75 ps. The project's modulator gives 0.1 to
        0.3 dB there, about 1 dB at 6 ps and 4 to 5 dB at 17 ps.

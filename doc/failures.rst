@@ -163,6 +163,58 @@ DAC
   than ``sw``'s and over-compensated. Fixed by a full-size copy of the switch inverter on
   vdrv from the same gate node, which keeps ``swc`` in step with ``sw`` (0.256 mV at
   typical, 0.412 mV at slow_cold on the schematic) and takes the kick's charge from vdrv.
+- With a first driver-supply follower (``rovref_drvsup``) and no start-up path, vdrv rose
+  behind vref, and the vdrv nodes driven from vdig gates forward-biased into the vdrv well
+  by 0.319 V. Fixed by tying vdrv to vref while ``pd`` is high and for 0.5 us after it
+  falls.
+- The follower's replica node kept 0.65 V while Rovref was off, so the follower turned on
+  before its bias at the next enable. ``pd`` now empties the replica node.
+- A first cut with a lv NMOS current sink left vdrv 12 mV below vref. The follower's
+  current now comes from a hv PMOS source (``XPf``, ten times the bias input).
+- A 40 / 1 um follower and 30 x 30 um vdrv capacitors spread vdrv against vref by 5 mV
+  and more over the corners, since the follower's gate-source voltage no longer matched
+  its replica's. The follower is 9 units of the replica, and vdrv holds two 25 x 25 um
+  MIM units. vdrv stays within -6.0 and +2.3 mV of vref over the 15 corners and crossings
+  at both levels (supply block bench, schematic).
+- The charge drawn from vref at each data transition (own row ``edge_charge``, 10 fC)
+  stays above its limit after three attempts. Moving the pre-drivers onto vdrv took it
+  from about 50 fC to 12.9 and 11.1 fC (rise and fall, schematic slice with the lumped
+  resistor). Driving the compensation MIM from vdrv instead of from ``sw`` kept its
+  12.8 fC off vref. Halving both switches took the extracted slice from 17.45 to
+  16.16 fC and was not kept, since the switches' own gate charge is a small part. Most
+  of what is left is the leg's 16-unit string, which stores about 13.6 fC at each ``swl``
+  rise, less what its far end still lags. The redrawn slice with the resized drivers and
+  the 1.7 um switch NMOS reads 15.0 fC at typical (14.5 to 16.6 fC over the three
+  corners) on the extracted slice and 9.6 fC (9.5 to 10.4 fC) on the schematic, whose
+  taps carry no wiring.
+- The first drawing of the string slice (27 strips, MIM over ``t4``) read 0.567 mV of
+  ``ref_error`` at typical, extracted, with the MIM sized on the schematic (2.0 x 2.2 um).
+  The tap wiring adds about 0.5 fF to each tap and 1.6 fF to ``t4``, so the kick
+  overshot. Sized on the extracted slice: 2.2 x 2.4 um gave 0.245 mV, 2.4 x 2.6 um
+  0.482 mV and 2.6 x 2.8 um 1.008 mV at typical, so the figure follows the MIM closely
+  and the MIM corners move it by about half of one step.
+- With the DAC resistor as a string, the switch node's edge speed became part of the
+  skew, and a balance made on the lumped resistor (+-1.8 ps) no longer held. The resized
+  slave and drivers with a 2 um switch NMOS gave +7.1 / +3.1 ps at 1.2 / 0.9 V (typical,
+  extracted) and +11.3 / +17.7 ps on the schematic. Trials on the schematic at typical
+  (1.2 / 0.9 V): both switch PMOS at 2 x 2.25 um, +4.9 / +6.3 ps; a 1.34 um switch NMOS,
+  +5.1 / +6.0 ps; a 1.0 um one, +0.3 / -3.6 ps; 1.34 um with a 3.2 um d2 NMOS, -2.8 /
+  -9.6 ps. vg moved by -1 mV left the skew at +11.2 ps, so the skew is timing and not
+  an amplitude error. Every knob moves the 0.9 V figure about twice as far as the 1.2 V
+  one, so at one corner both levels fit +-1.5 ps only within about 0.2 ps at 1.2 V, and
+  the corners spread more than that. Extracted, the 1.34 um NMOS gave -2.0 / -13.7 ps:
+  wiring of 12.7 fF on ``s1``, 10.7 fF on ``rclkn`` and about 8 fF on ``mr`` and ``d2``
+  slows the drawn slice (clock edge to switching 387 against 304 ps at 1.2 V, 685
+  against 515 ps at 0.9 V), so schematic and layout balance at different widths. Kept
+  1.7 um, which puts the extracted slice's worst at either level near the same size:
+  +0.9 to +4.3 ps at 1.2 V and -5.1 to -3.4 ps at 0.9 V over the three corners. Not
+  fixed; the rows need a launch that both edges share.
+- Skew under mismatch (own row ``skew_mismatch``, 3 sigma within +-4.5 ps) is missed.
+  The review's slice had a sigma of 5.64 ps. Four separate PMOS on each edge path and
+  wider slave and driver devices took it to 2.06 ps on the lumped resistor (3 sigma
+  6.19 ps about the mean), 2.25 ps on the extracted string slice with a 2 um switch NMOS,
+  and 1.93 ps with 1.7 um (30 samples, typical, mean +3.2 ps, so mean + 3 sigma is
+  8.9 ps). The single-ended launch sets a floor near 2 ps, as the review found.
 
 Benches
 -------

@@ -56,10 +56,10 @@ set sizes {
     XMswo sg13_lv_nmos 0.3  0.13 1
     XMrlo sg13_lv_nmos 0.3  0.13 1
     XMxlo sg13_lv_nmos 0.3  0.13 1
-    XMswn sg13_lv_nmos 1.0  0.13 2
+    XMswn sg13_lv_nmos 0.85 0.13 2
     XMswpa sg13_lv_pmos 0.75 0.13 2
     XMswpb sg13_lv_pmos 0.75 0.13 2
-    XMswcn sg13_lv_nmos 1.0 0.13 2
+    XMswcn sg13_lv_nmos 0.85 0.13 2
     XMswcpa sg13_lv_pmos 0.75 0.13 2
     XMswcpb sg13_lv_pmos 0.75 0.13 2
     XCt4  cap_cmim     2.2  2.4  1

@@ -7,11 +7,14 @@ reference with a buffered flipped voltage follower (BFVF) inside a two-stage Mil
 loop, and the DAC slice switches a 60 kohm rppd resistor between the reference and ground
 into the integrator's virtual ground on every 40 MHz clock cycle. A complementary leg draws
 the same current from the reference in the 0 cycles, so the reference's load does not
-depend on the data. The OTA and BFVF core and the DAC slice are drawn in Magic from the
-kit's device generators and simulated as extracted. A per-cycle
-Python model, whose parameters come from block runs at each corner, agrees with the
-transistors on the per-cycle reference error and carries it through an ideal second-order
-modulator to an SNDR figure.
+depend on the data. The slice's latches and drivers run on vdrv, a copy of the reference
+level from a follower of its own, so that only the switches and resistors load vref. Each
+resistor is a string of short units, so that simulation sees the strip's distributed RC,
+and a small capacitor kicks the DAC string's middle tap to keep each cycle's charge in its
+own cycle. The OTA and BFVF core and the DAC slice are drawn in Magic from the kit's device
+generators and simulated as extracted. A per-cycle Python model, whose parameters come
+from block runs at each corner, agrees with the transistors on the per-cycle reference
+error and carries it through an ideal second-order modulator to an SNDR figure.
 
 ```
  vdd 2.5-3.6 V ───┬───────────────┬──────────────────────┐
@@ -22,9 +25,10 @@ modulator to an SNDR figure.
  vbg ─(10k)─► + [two-stage Miller OTA] ─vset─► [BFVF: Mc, M4, RE, M3, Mp] ─out─┬── vref ──► decap, 16 x cap_cmim (101 pF)
             ┌─► −   rovref_ota                    rovref_bfvf       fb ◄──────┤
             └───────────── sense ◄─────────────────────────────────────────────┤
-                                                                              ├─► [retiming FF ─ driver ─ switch inverter ─ 60k rppd] ──► vg (0.6 V)
-                                                                              └─► [leg driver ─ half-width switch ─ 2 x 60k rppd] ──► vss
- clk, bit (vdig) ────────────────────────────────────────────────────────────────► rovref_dac (master on vdig, slave and drivers on vref)
+                                                                              ├─► [retiming FF ─ driver ─ switch inverter ─ 8 x 7.5k rppd] ──► vg (0.6 V)
+                                                                              ├─► [leg driver ─ half-width switch ─ 16 x 7.5k rppd] ──► vss
+                                                                              └─► [replica-biased PMOS follower] ──► vdrv   rovref_drvsup
+ clk, bit (vdig) ────────────────────────────────────────────────────────────────► rovref_dac (master on vdig, slave and drivers on vdrv, switches on vref)
 ```
 
 Results
@@ -153,7 +157,7 @@ Ports
 | `vdig` | supply | 1.08 to 1.32 V | DAC clock buffers and master latch, level shifter input. Present whenever vdd is |
 | `en` | input | vdig CMOS | High turns Rovref on |
 | `vbg` | input | 1.2 V | Bandgap voltage, from a 10 kohm source |
-| `vref` | output | 1.2 V | Reference, decap, and supply of the DAC's slave latch, drivers, switches and leg |
+| `vref` | output | 1.2 V | Reference, decap, and supply of the DAC's switches and leg |
 | `clk` | input | vdig CMOS | 40 MHz clock; the DAC retimes on its rising edge |
 | `bit` | input | vdig CMOS | Bitstream, changes 1 ns after the falling clock edge; 1 connects the resistor to vref |
 | `vg` | output | 0.6 V | Integrator virtual ground, the DAC current's destination |
