@@ -33,11 +33,13 @@ Xdecap vref 0 rovref_decap
 
 * LOOP BREAKS
 * The error-amplifier loop is broken between vref and sense with fb closed. For the BFVF
-* loop, broken between vref and fb, Rdc and Cdc are then altered so that they close the
-* outer loop at DC only.
+* loop, broken between vref and fb, Ldc and Cdc are then altered so that they close the
+* outer loop at DC only. An inductor keeps the DC circuit of the two operating points the
+* same; a 1 Gohm resistor there left Newton without a solution at some corners, and the
+* transient fallback then settled with sense held at 0 V by the 1 F capacitor.
 Vprobe_bfvf vref fb dc 0 ac 0
 Iprobe_bfvf 0 fb dc 0 ac 0
-Rdc vref sense_dc 1m
+Ldc vref sense_dc 1e-15
 Vprobe_ea sense_dc sense dc 0 ac 0
 Iprobe_ea 0 sense dc 0 ac 0
 Cdc sense 0 1e-18
@@ -54,8 +56,9 @@ Cdc sense 0 1e-18
 .nodeset v(xdac.d1)=1.2 v(xdac.d2)=0 v(xdac.sw)=1.2 v(xdac.swl)=0 v(xdac.clkn)={vdig} v(xdac.clkp)=0
 Rpark xdac.s1 vdrv 5k
 
-* rshunt (1 Tohm from every node) lets the operating point converge at slow_cold
-.option reltol=1e-4 rshunt=1e12
+* rshunt (1 Tohm from every node) lets the operating point converge at slow_cold, and with
+* itl1 the extracted slice's operating point converges by Newton without the transient fallback
+.option reltol=1e-4 rshunt=1e12 itl1=2000
 .control
 set num_threads=1
 op
@@ -83,7 +86,7 @@ ac dec 40 1k 1g
 alter Iprobe_ea ac = 0
 
 * BFVF LOOP
-alter Rdc resistance = 1g
+alter Ldc inductance = 1e6
 alter Cdc capacitance = 1
 op
 if abs(v(vref) - 1.2) > 0.05 | abs(v(xdac.sw) - v(vref)) > 0.01

@@ -37,7 +37,7 @@ Iprobe 0 vref dc 0 ac 0
 Vpark park 0 {load*1.2}
 Rpark xdut.xdac.s1 park 5k
 
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear itl1=2000
 .control
 set num_threads=1
 set wr_singlescale

@@ -35,7 +35,7 @@ Vpark park 0 {load*1.2}
 Rpark xdut.xdac.s1 park 5k
 
 * KLU stays off, since it breaks .noise
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear itl1=2000
 .control
 set num_threads=1
 set wr_singlescale

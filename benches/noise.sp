@@ -28,7 +28,7 @@ Xdut vdd 0 vdig en vbg vref clk bit vg rovref
 Rpark xdut.xdac.s1 xdut.vdrv 5k
 
 * rshunt (1 Tohm from every node) lets the operating point converge at slow_cold
-.option reltol=1e-4 rshunt=1e12
+.option reltol=1e-4 rshunt=1e12 itl1=2000
 .control
 set num_threads=1
 op

@@ -29,7 +29,7 @@ Xdut vdd 0 vdig en vbg vref clk bit vg rovref
 .nodeset v(xdut.xdac.m1)=0 v(xdut.xdac.m2)={vdig} v(xdut.xdac.m3)=0 v(xdut.xdac.s1)=0 v(xdut.xdac.s2)=1.2 v(xdut.xdac.s3)=0
 .nodeset v(xdut.xdac.d1)=0 v(xdut.xdac.d2)=1.2 v(xdut.xdac.sw)=0 v(xdut.xdac.swl)=1.2 v(xdut.xdac.clkn)={vdig} v(xdut.xdac.clkp)=0
 
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear itl1=2000
 .control
 set num_threads=1
 set wr_singlescale

@@ -238,6 +238,16 @@ Benches
   the loop bench fell back to the transient solution and landed at vref = 3.51 V. An
   inductor in place of the 1 Gohm did not help, since any change of the two elements
   changes the transient fallback. Fixed with hints for every crossing.
+- With the driver supply and the string slice, the BFVF run's operating point in the loop
+  bench failed Newton again at typical and slow_cold, even with hints renewed from this
+  revision's startup runs, and the transient fallback settled at vref = 2.48 to 2.98 V
+  with ``sense`` held by the 1 F capacitor. The outer loop's DC path is now an inductor,
+  1 fH in the error-amplifier run and altered to 1 MH in the BFVF run, so both operating
+  points solve the same DC circuit; both runs now converge by Newton at the three corners.
+- In the first clean-clone run with the string slice, the ``dac`` runs and 21 of the 30
+  skew samples passed their time-outs (10 and 3 minutes), since the three sign-offs run
+  side by side and a run then gets about a third of a core. Every time-out is now about
+  three times a run's CPU time or more.
 - The 10 us ramp at ss with bcs passives stopped at the hold release with 'timestep too
   small' on a 50 ns step limit. A 20 ns limit runs it.
 - ``signoff sim`` exits non-zero when a row is missed, which stopped ``make nodesets``

@@ -188,6 +188,17 @@ the clean-clone run below, so a machine with 2 cores needs well over an hour. `.
 took 30 min 30 s on 8 cores on a clean clone of the revision before this paragraph, with an
 empty HOME, running the three sign-offs one after another. It now runs them side by side.
 
+The largest time step of `switching` is 100 ps. Against the 20 ps of the earlier
+revisions, the per-cycle error at typical moved from 0.228 to 0.225 mV, the peak deviation
+from 0.138 to 0.140 mV and the printed skew from +3.65 to +3.27 ps, and the run took 10
+instead of 26 minutes of CPU; at 50 ps it read 0.225 mV in 15 minutes (the deck run by
+ngspice at each step on the extracted netlists of one `signoff sim signoff/rovref.toml switching --corner typical` run of this revision). The
+printed skew was +3.65 ps at 50 ps as at 20 ps. The DAC slice's own benches, which judge
+the skew, take 50 ps: at the 0.9 V level the skew bench (extracted slice, typical) read
+-2.76 ps at 50 ps, -4.07 at 20 ps, -3.32 at 10 ps and -3.23 at 5 ps, so the skew figures
+carry about 0.5 ps of numerical error at 50 ps and carried 0.8 ps at the 20 ps of the
+earlier runs.
+
 The numerical floor of `switching` was checked by running the same deck once more at
 `reltol=1e-5`. The per-cycle errors of the two runs differ by 0.010 mV rms, well under the
 0.05 mV that the error budget allows for it, and the row's figure moved from 0.213 to
