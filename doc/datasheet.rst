@@ -3,20 +3,22 @@ Rovref datasheet
 
 Rovref buffers a 1.2 V bandgap voltage into the reference of a 1-bit resistive feedback
 DAC and contains that DAC slice. A buffered flipped voltage follower (BFVF) holds vref
-against the DAC's 10 uA steps with a local loop of 9.5 to 22 MHz, and a two-stage Miller
+against the DAC's 10 uA steps with a local loop of 9.7 to 22 MHz, and a two-stage Miller
 OTA around it sets the level with a loop of 2.4 to 3.3 MHz. A beta-multiplier bias with a
 supply-good hold feeds both. The DAC retimes the bitstream on the rising clock edge and
 switches a 60 kohm rppd resistor between vref and ground into the integrator's virtual
 ground, so each cycle delivers about +250 fC for a 1 and -250 fC for a 0. In the 0 cycles a
-complementary leg draws the same 10 uA from vref through two units of the same resistor, so
-the reference's load does not depend on the data. With ``en`` low Rovref draws only leakage.
+complementary leg draws the same 10 uA from vref through twice the same resistor, so the
+reference's load does not depend on the data. The DAC's latches and drivers run on vdrv, a
+copy of the reference level from a follower of its own, so only the switches and the
+resistor strings load vref. With ``en`` low Rovref draws only leakage.
 
 Each figure below names its source. "Extracted" means transistors with the OTA and BFVF
-core and the DAC slice extracted from their layouts (Magic, capacitance only) and the bias
-and decoupling capacitor as schematics with the kit's junction areas and estimated wire
+core and the DAC slice extracted from their layouts (Magic, capacitance only) and the bias,
+the driver supply and the decoupling capacitor as schematics with the kit's junction areas and estimated wire
 loads (``cparasitic``). "Model" means the per-cycle model of the section below, whose parameters
-come from block runs on the same netlists at the same corner. The runs are the
-``signoff run signoff/rovref.toml`` of this revision and, where marked, ``make
+come from block runs on the same netlists at the same corner. The runs are the sign-off
+runs of this revision's clean-clone CI run and, where marked, ``make
 long-record`` and ``signoff sim`` runs of the same benches outside the sign-off. The
 crossings outside the three corners are in ``doc/crossings.rst``.
 
@@ -63,62 +65,62 @@ Main figures
      - fast_hot
      - Limit
    * - Per-cycle reference error, means removed, 200 cycles (mV rms, extracted)
-     - 0.349
-     - 0.399
-     - 0.309
+     - 0.225
+     - 0.284
+     - 0.395
      - 0.5
    * - Same error from the model, on the same bits (mV rms, model)
-     - 0.316
-     - 0.348
-     - 0.293
+     - 0.227
+     - 0.284
+     - 0.433
      -
    * - Model against transistors on that error (%, model and extracted)
-     - 9.4
-     - 12.7
-     - 5.2
+     - 0.9
+     - 0.002
+     - 9.8
      - 20
    * - SNDR at -6 dBFS, OSR 100, mean noise power of 8 records of 2^16 cycles, ideal modulator 78.50 dB (dB, model)
-     - 78.52
-     - 78.14
-     - 77.99
+     - 78.69
+     - 78.83
+     - 78.24
      - 78 (stretch)
    * - Same with the reference's folded wideband noise, a .noise estimate (dB, model)
-     - 77.67
-     - 77.60
-     - 77.18
+     - 77.78
+     - 77.86
+     - 77.01
      -
-   * - Same error with the linear pulse spill also removed (mV rms, information, extracted)
-     - 0.078
-     - 0.124
-     - 0.045
-     -
+   * - Same error with the linear pulse spill also removed (mV rms, extracted)
+     - 0.054
+     - 0.081
+     - 0.062
+     - 0.25 (own)
    * - Peak reference deviation during switching (mV)
-     - 0.65
-     - 0.59
-     - 0.73
+     - 0.14
+     - 0.12
+     - 0.17
      - 15
    * - Mean reference less bandgap input during switching (mV)
-     - 0.016
-     - 0.027
-     - 0.004
+     - 0.018
+     - 0.028
+     - 0.007
      - +-10
-   * - Main-supply current, DAC load and leg included (uA)
-     - 260
-     - 204 (1)
-     - 349 (1)
+   * - Main-supply current, DAC load, leg and driver supply included (uA)
+     - 273
+     - 214 (1)
+     - 369 (1)
      - 400 at typical
    * - vdig supply current, DAC clock and master and the bias's vdig logic (uA)
      - 3.18
      - 2.56 (1)
-     - 4.28 (1)
+     - 4.29 (1)
      -
    * - Main-supply current with ``en`` low, settled (uA)
      - 0.049
      - 0.004
-     - 0.084
+     - 0.085
      - 0.1 (own)
    * - Untrimmed offset, mean +- 3 sigma of 50 samples (mV)
-     - -6.90 / +7.11
+     - -6.04 / +6.78
      -
      -
      - +-10
@@ -128,13 +130,13 @@ Main figures
      - 132 / 64
      - 50 / 40
    * - BFVF loop, unity gain (MHz) and margin, no load / full load
-     - 14.6, 66 deg / 16.4, 63 deg
-     - 9.6, 75 deg / 11.3, 71 deg
-     - 20.5, 59 deg / 22.1, 56 deg
+     - 14.8, 66 deg / 16.6, 63 deg
+     - 9.7, 74 deg / 11.4, 70 deg
+     - 20.7, 58 deg / 22.4, 56 deg
      - 45 deg
    * - Error-amplifier loop, unity gain (MHz) and margin, no load / full load
      - 2.80, 86 deg / 2.80, 87 deg
-     - 2.42, 83 deg / 2.43, 85 deg
+     - 2.42, 84 deg / 2.43, 85 deg
      - 3.34, 87 deg / 3.34, 87 deg
      - 45 deg
    * - Enable to vref within 1%, slower of two starts (us)
@@ -163,19 +165,19 @@ Main figures
      - 3.608 (2) / 3.502
      - 3.6
    * - Largest hv drain-source voltage, start-up / ramps (V)
-     - 3.031 / 3.000
-     - 2.558 / 2.542
+     - 3.030 / 3.000
+     - 2.557 / 2.542
      - 3.609 (2) / 3.502
      - 3.6
    * - Largest lv voltage, any pair of terminals, start-up / ramps (V)
-     - 1.38 / 1.35
-     - 1.40 / 1.37
-     - 1.45 / 1.36
+     - 1.36 / 1.31
+     - 1.28 / 1.35
+     - 1.45 / 1.37
      - 1.65
    * - Largest forward junction voltage, start-up / ramps (V)
-     - 0.24 / 0.22
-     - 0.29 / 0.21
-     - 0.14 / 0.12
+     - 0.24 / 0.21
+     - 0.26 / 0.21
+     - 0.14 / 0.10
      - 0.3
    * - Output noise, 100 Hz to 200 kHz, .noise estimate (uV rms)
      - 20.5
@@ -184,7 +186,8 @@ Main figures
      - 40 (stretch, typical)
 
 Every figure of this table but the model's rows is from transistors, with the core and the
-DAC slice extracted, in ``signoff run signoff/rovref.toml`` of this revision.
+DAC slice extracted, in the ``signoff run signoff/rovref.toml`` of this revision's
+clean-clone CI run.
 
 (1) Printed by the switching bench of the sign-off run, which judges the main-supply
 current at typical only. The vdig current has no limit and is printed beside it
@@ -196,19 +199,18 @@ moment when ``en`` rises or falls (``signoff/pending``).
 The stress figures cover every MOS of the top. Source and drain are taken by potential at
 each instant, since the extraction names either diffusion of a device as its source.
 
-Against the slice of the previous revision, the new slice with its complementary leg took
-the rest of the per-cycle error (the figure with the linear spill removed) from 0.162 to
-0.078 mV at typical, and the peak deviation from 0.90 to 0.65 mV, for 7.9 uA more supply
-current (251.7 to 259.6 uA). The per-cycle
-error itself rose from 0.246 to 0.349 mV, because the drawn slice's linear pulse spill,
-which the row counts since it removes only the two means, is larger: sqrt(0.349^2 -
-0.078^2) = 0.34 mV against 0.19 mV for the schematic slice of the first cut. The slice
-alone shows the same (0.364 mV, ``dac`` bench). A linear spill acts as a short FIR on the
-feedback and costs the modulator little, as the model's SNDR shows.
+Against the previous revision, the DAC resistor is now simulated as the line it is (8
+units, with the leg's 16), and the MIM kick on the string's middle tap puts each pulse's
+charge in its own window: the per-cycle error went from 0.349 to 0.225 mV at typical and
+from 0.399 to 0.284 mV at slow_cold, and rose from 0.309 to 0.395 mV at fast_hot. The peak deviation fell
+from 0.65 to 0.14 mV at typical, since the pre-drivers no longer draw their charge from
+vref. The driver supply's follower adds 13.5 uA to the main supply (259.6 to 273.1 uA at
+typical).
 
-The DAC's rising and falling switching instants differ by +0.9 ps at typical, +2.6 ps at
-slow_cold and -5.1 ps at fast_hot (``rise_minus_fall_ps`` of ``switching``). The mean
-charge of a 1 is 247 fC at typical, 227 fC at slow_cold and 271 fC at fast_hot, following
+The DAC's rising and falling switching instants differ by +3.3 ps at typical, +3.2 ps at
+slow_cold and +0.9 ps at fast_hot in the whole circuit (``rise_minus_fall_ps`` of
+``switching``; 0.4 ps of it moved between its former 20 ps step and its 100 ps step). The mean
+charge of a 1 is 247 fC at typical, 227 fC at slow_cold and 270 fC at fast_hot, following
 the rppd sheet resistance. That is a gain error, which the ADC calibrates.
 
 DAC slice
@@ -238,9 +240,11 @@ lacks before it. The MIM was sized on the extracted slice, whose tap wiring adds
 
 The ``dac`` bench runs the slice alone for 240 cycles of the PRBS9, with vref from a bench
 source through 100 ohm and the decap's schematic, vdrv from the driver supply's schematic,
-and ``vg`` at half the level. The figures below are from ``signoff sim signoff/dac.toml dac
---corner typical,slow_cold,fast_hot`` of this revision, extracted slice; the sign-off run
-repeats the 1.2 V level.
+and ``vg`` at half the level. The 1.2 V rows below are from the ``signoff run
+signoff/dac.toml`` of this revision's clean-clone CI run (largest step 50 ps), the 0.9 V
+skew from the short ``skew`` bench of that run, and the other 0.9 V rows from ``signoff sim
+signoff/dac.toml dac --corner typical,slow_cold,fast_hot`` of this revision at the former
+20 ps step (marked 20 ps). All are on the extracted slice.
 
 .. list-table::
    :header-rows: 1
@@ -251,53 +255,53 @@ repeats the 1.2 V level.
      - fast_hot
      - Limit
    * - Per-cycle reference error, 1.2 V level (mV rms)
-     - 0.229
-     - 0.296
+     - 0.226
+     - 0.297
      - 0.433
      - 0.5
    * - Same with the linear spill also removed, 1.2 V level (mV rms)
-     - 0.050
-     - 0.056
-     - 0.066
+     - 0.053
+     - 0.054
+     - 0.072
      -
-   * - Per-cycle reference error, 0.9 V level (mV rms)
+   * - Per-cycle reference error, 0.9 V level, 20 ps (mV rms)
      - 0.222
      - 0.370
      - 0.328
      -
-   * - Same with the linear spill also removed, 0.9 V level (mV rms)
+   * - Same with the linear spill also removed, 0.9 V level, 20 ps (mV rms)
      - 0.148
      - 0.203
      - 0.133
      -
    * - Rise less fall, 1.2 V level (ps)
+     - +3.6
      - +3.8
-     - +4.3
-     - +0.9
+     - +0.5
      - +-1.5 (own, missed)
-   * - Rise less fall, 0.9 V level (ps)
-     - -3.4
-     - -5.1
-     - -4.5
+   * - Rise less fall, 0.9 V level, ``skew`` bench (ps)
+     - -2.8
+     - -6.2
+     - -3.5
      - +-1.5 (own, missed)
    * - Clock edge to switching instant, 1.2 / 0.9 V (ps)
-     - 387 / 684
-     - 498 / 1031
-     - 309 / 475
+     - 384 / 681
+     - 494 / 1030
+     - 308 / 472
      -
    * - Charge drawn from vref per transition beyond the steady load, larger of rise and fall, 1.2 V level (fC)
-     - 15.0
-     - 14.5
-     - 16.6
+     - 14.8
+     - 14.2
+     - 16.5
      - 10 (own, missed)
-   * - Same, 0.9 V level (fC)
+   * - Same, 0.9 V level, 20 ps (fC)
      - 10.0
      - 10.2
      - 10.7
      -
    * - Mean charge of a 1, 1.2 V level (fC)
      - 247
-     - 226
+     - 227
      - 270
      -
    * - Main-supply current of the slice and its driver supply, 1.2 V level (uA)
@@ -308,11 +312,11 @@ repeats the 1.2 V level.
 
 The slice holds ``ref_error`` at both levels and at every corner. At the passive crossings,
 where the MIM and the strips' own capacitance move apart (``sweeps/dac_crossings.toml``,
-same bench, extracted, 1.2 V level), it reads 0.352 mV at ss_passives_low and 0.249 mV at
+same bench, extracted, 1.2 V level, 20 ps), it reads 0.352 mV at ss_passives_low and 0.249 mV at
 ff_passives_high, with skews of +4.2 and +0.9 ps and edge charges of 13.9 and 16.8 fC.
 
-The schematic slice (``--schematic``, same command) reads higher, since its taps carry no
-wiring and the MIM was sized with the wiring:
+The schematic slice (``--schematic``, the same ``signoff sim`` command at 20 ps) reads
+higher, since its taps carry no wiring and the MIM was sized with the wiring:
 
 .. list-table::
    :header-rows: 1
@@ -343,25 +347,28 @@ driver NMOS and the switch PMOS; its falling edge through the inverted slave clo
 slave NMOS, the driver PMOS and the switch NMOS. The rising path has one stage fewer, and
 PMOS and NMOS slow apart as the level falls, so every sizing knob moves the 0.9 V figure
 about twice as far as the 1.2 V one. The switch NMOS (1.7 um) is set so that the extracted
-slice misses at the two levels by about the same, 5.1 ps at worst. The schematic reads 5
+slice misses at the two levels by about the same, 6.2 ps at worst. The skew figures carry
+about 0.5 ps of numerical error at the 50 ps step (README, Run time). The schematic reads 5
 to 17 ps later on the rise: the extracted wiring on ``s1`` (12.7 fF), ``rclkn`` (10.7 fF),
 ``mr`` and ``d2`` (about 8 fF each) slows the drawn slice by 80 to 270 ps, and the two
 paths do not carry it alike. The attempts are in ``doc/failures.rst``.
 
 The edge-charge row is missed. The pre-drivers on vdrv took the charge drawn from vref at a
-transition from about 50 fC to 15 fC. What is left is what the rising string stores from
+transition from about 50 fC to 14 to 17 fC. What is left is what the rising string stores from
 vref: the DAC string at a rise, the leg string at a fall. The schematic reads 9.5 to
 10.4 fC, as its taps carry no wiring.
 
 The short ``skew`` bench runs the same circuit for 8 warm-up and 32 measured cycles. Over 30
-mismatch samples at typical (``signoff sim signoff/dac.toml skew --corner typical``, fixed
-seeds, extracted slice) the skew's mean is +3.2 ps and its sigma 1.93 ps (-2.9 to +7.3 ps),
-so mean + 3 sigma is 8.9 ps against the own row's 4.5 ps, a miss. The review's slice had a
+mismatch samples at typical (the sign-off run's ``skew_mismatch``, fixed seeds, extracted
+slice) the skew's mean is +3.15 ps and its sigma 2.06 ps (-3.0 to +7.6 ps), so mean + 3
+sigma is 9.3 ps against the own row's 4.5 ps, a miss (at the 20 ps step, ``signoff sim``:
+mean +3.2 ps, sigma 1.93 ps). The review's slice had a
 sigma of 5.64 ps. Every PMOS on the two edge paths is now four separate devices, whose
 length errors average, and the slave and driver devices are wider; a single-ended launch
 leaves a sigma near 2 ps, and 1.5 ps needs a slave whose launch both edges share. The model's
-SNDR at the measured skew is in the section below. At the 0.9 V level the skew bench reads
--4.1 ps at typical, against -3.4 ps from the 200 cycles of the ``dac`` bench.
+SNDR at the measured skew is in the section below. At the 0.9 V level and the 20 ps step the
+skew bench read -4.1 ps at typical, against -3.4 ps from the 200 cycles of the ``dac``
+bench.
 
 RE, the BFVF's degeneration (two 71 um strips of 1 um rppd), carries the inner loop's
 signal and is a line too. With RE cut into 8 units, the loop bench gave ``pm_bfvf`` of
@@ -410,44 +417,47 @@ in either comparison. It is fitted and kept for runs with a supply disturbance.
      - typical
      - slow_cold
      - fast_hot
-   * - Largest |Z|, at (ohm, MHz)
-     - 110.6, 18.8
-     - 125.3, 11.9
-     - 109.3, 26.6
+   * - Largest \|Z\|, at (ohm, MHz)
+     - 110.3, 20.0
+     - 124.3, 11.9
+     - 109.2, 26.6
    * - Worst error of the Z fit (%)
-     - 0.48
+     - 0.47
      - 0.18
      - 0.88
    * - Least damped closed-loop pole pair (MHz, Q)
-     - 27.2, 1.21
+     - 27.3, 1.22
      - 22.8, 0.88
-     - 32.0, 1.51
+     - 32.1, 1.52
    * - H fit: PSRR at DC / 200 kHz (dB), worst error relative to the largest value (%)
-     - 114.6 / 61.5, 7.5
-     - 104.1 / 54.9, 11.6
-     - 132.1 / 63.8, 11.6
+     - 114.6 / 61.5, 7.6
+     - 104.1 / 54.9, 10.4
+     - 132.3 / 63.5, 8.5
    * - Settled reference less bandgap input (mV)
      - 0.016
      - 0.026
      - 0.005
    * - DAC conductance (uS)
-     - 16.53
-     - 15.18
-     - 18.07
+     - 16.51
+     - 15.17
+     - 18.05
    * - Clock edge to switching instant, rise less fall (ps)
-     - 460, +0.9
-     - 595, +2.6
-     - 365, -5.1
+     - 384, +3.8
+     - 493, +4.0
+     - 307, +0.5
    * - Charge drawn from vref at a rising / falling edge, leg included (fC)
-     - 7.85 / 6.50
-     - 7.85 / 6.07
-     - 7.01 / 7.94
+     - 13.15 / 14.90
+     - 12.87 / 14.29
+     - 14.51 / 16.57
    * - Reference noise averaged over a cycle, per cycle / in band (uV rms)
-     - 153.7 / 19.4
-     - 142.2 / 17.0
-     - 165.7 / 22.0
+     - 154.0 / 19.4
+     - 142.7 / 17.0
+     - 165.8 / 22.0
 
-The falling edge now draws charge too, because it turns the complementary leg on.
+Each edge charge is taken over one period centred on its switching instant, so the charge
+that the pre-drivers drew between the clock edge and that instant counts to its
+transition. With the pre-drivers on vdrv it is what the rising resistor string stores:
+the DAC string at a rising edge, the leg's at a falling edge.
 
 .. list-table:: Model against transistors, same corner and bits (sign-off run)
    :header-rows: 1
@@ -457,24 +467,24 @@ The falling edge now draws charge too, because it turns the complementary leg on
      - slow_cold
      - fast_hot
    * - Per-cycle error, extracted (mV rms)
-     - 0.349
-     - 0.399
-     - 0.309
+     - 0.225
+     - 0.284
+     - 0.395
    * - Per-cycle error, model (mV rms)
-     - 0.316
-     - 0.348
-     - 0.293
+     - 0.227
+     - 0.284
+     - 0.433
    * - ``agreement_pct``, limit 20
-     - 9.4
-     - 12.7
-     - 5.2
+     - 0.9
+     - 0.002
+     - 9.8
    * - Cycle-by-cycle difference, rms over the 200 cycles, of the transistors' rms (%)
-     - 13.6
-     - 17.5
-     - 8.7
+     - 15.6
+     - 24.3
+     - 11.5
 
-The cycle-by-cycle difference shows that the model matches the error cycle by cycle and
-not only its rms. The histogram below overlays the two sets of 200 cycles.
+The cycle-by-cycle difference shows that the model follows the error cycle by cycle, to
+within 12 to 24% of its rms, and not only in rms. The histogram below overlays the two sets of 200 cycles.
 
 For ``sndr_db`` the same model, stepped one bit at a time, gives the charge fed back in
 an ideal 1-bit modulator with NTF (1 - z^-1)^2 at OSR 100: a -6 dBFS tone near 67 kHz,
@@ -484,7 +494,7 @@ loop stays causal. A record's SNDR moves by about 1 dB with the dither seed once
 feedback is not ideal, so each figure is the mean noise power of eight records with fixed,
 distinct seeds (powers averaged, not dB), and the ideal baseline is taken the same way.
 
-.. list-table:: SNDR terms, before and after the complementary leg (sign-off run)
+.. list-table:: SNDR terms (sign-off run)
    :header-rows: 1
 
    * - SNDR, mean noise power of 8 records (dB)
@@ -495,42 +505,41 @@ distinct seeds (powers averaged, not dB), and the ideal baseline is taken the sa
      - 78.50
      - 78.50
      - 78.50
-   * - Slice of the previous revision, review's 8-record mean
-     - 75.7
-     - 77.9
-     - 74.6
-   * - Model, droop only, no edge terms (``sndr_droop_db``)
-     - 79.06
-     - 78.87
-     - 78.62
-   * - Model (``sndr_db``, the stretch row)
+   * - Slice before the resistor strings and the driver supply, previous revision's sign-off run
      - 78.52
      - 78.14
      - 77.99
+   * - Model, droop only, no edge terms (``sndr_droop_db``)
+     - 78.34
+     - 78.35
+     - 78.18
+   * - Model (``sndr_db``, the stretch row)
+     - 78.69
+     - 78.83
+     - 78.24
    * - Lowest to highest record of ``sndr_db``
-     - 77.62 to 80.00
-     - 77.81 to 79.25
-     - 77.03 to 79.38
+     - 77.95 to 79.62
+     - 77.83 to 79.85
+     - 77.27 to 79.03
    * - Model with the folded reference noise (``sndr_noise_db``)
-     - 77.67
-     - 77.60
-     - 77.18
+     - 77.78
+     - 77.86
+     - 77.01
 
-The first row after the baseline is the figure that a review of the previous revision
-took from that sign-off run's saved parameters with the same averaging. Below about
-0.8 dB the eight-record mean cannot tell terms apart: the droop-only figure lands above
-the ideal one, although its in-band error power adds to the ideal's. The stretch row is met
-at typical and slow_cold and missed by 0.01 dB at fast_hot, within that spread.
+Below about 0.8 dB the eight-record mean cannot tell terms apart: the full model lands above
+the ideal modulator at typical and slow_cold, although its in-band error power adds to the
+ideal's. The stretch row is met at every corner, by 0.24 dB at fast_hot, within that spread.
 
 The reference's wideband noise is multiplied by the bitstream and folds into the band. The
 model adds it as a seeded per-cycle term on the 1 cycles, sized from a ``.noise`` run of
 vref with the DAC parked at each state from 100 Hz to 1 GHz, averaged over the cycle's
 window (``benches/model_noise.sp``). ``sndr_noise_db`` is therefore an estimate from
-``.noise``. It costs 0.5 to 0.8 dB.
+``.noise``. It costs 0.9 to 1.2 dB.
 
-The model's SNDR against a rise-fall skew added to the DAC's own (+1.3 ps at typical), from
-the typical run's saved parameters (``python3 -m rovref.model
-build/signoff/rovref/spec/model/typical/model_parameters.json --skew-ps=-17,-11,-6,6,11,17``):
+The model's SNDR against a rise-fall skew added to the DAC's own (+3.8 ps at typical in its
+DAC run), from the typical run's saved parameters of the clean-clone CI run (``python3 -m
+rovref.model build/signoff/rovref/spec/model/typical/model_parameters.json
+--skew-ps=-17,-11,-6.2,6.2,11,17``):
 
 .. list-table::
    :header-rows: 1
@@ -538,22 +547,24 @@ build/signoff/rovref/spec/model/typical/model_parameters.json --skew-ps=-17,-11,
    * - Added skew (ps)
      - -17
      - -11
-     - -6
+     - -6.2
      - 0
-     - +6
+     - +6.2
      - +11
      - +17
    * - ``sndr_db`` (dB, model)
-     - 74.5
-     - 76.6
-     - 78.0
-     - 78.5
-     - 77.6
-     - 75.7
-     - 73.6
+     - 74.1
+     - 76.3
+     - 77.5
+     - 78.7
+     - 78.1
+     - 76.0
+     - 74.2
 
-The mismatch run's 3 sigma of 17 ps (section DAC slice) costs 4.0 to 4.9 dB at typical,
-so the skew's spread, not its value at the corners, limits the SNDR of a real slice.
+The measured 3 sigma of the skew under mismatch, 6.2 ps about its mean (section DAC slice),
+costs 0.6 to 1.2 dB at typical (78.1 and 77.5 dB), against 4.0 to 4.9 dB for the 17 ps of
+the review's slice. At +6.2 ps the model still meets the 78 dB stretch row; at -6.2 ps it
+misses it by 0.5 dB.
 
 ``make long-record`` repeats the model through the modulator with 2^18 cycles from the
 parameters that a model-bench run saved. The spectrum below is from the previous
@@ -579,7 +590,7 @@ the fault.
      - Caught by
    * - ``decap_first_row_only``: the decap bank keeps 4 of its 16 units (25 pF)
      - decap, whose capacitance sets Z
-     - ``pm_bfvf``, 14 to 40 deg at the three corners (``signoff/rovref.toml``)
+     - ``pm_bfvf``, 13.7 to 39.8 deg at the three corners (``signoff/rovref.toml``)
    * - ``startup_injector_open``: the start-up injector's drain on a node of its own
      - bias
      - ``ramp_start``: after the 100 us supply ramp vref stays at 0 V at slow_cold, a
@@ -698,12 +709,19 @@ Not covered yet
 ---------------
 
 - The DAC's rise-fall skew rows (own, +-1.5 ps at 1.2 and 0.9 V) are missed at every
-  corner, and the skew's mismatch sigma of 5.6 ps is larger than any corner's figure.
+  corner but fast_hot at 1.2 V, by up to 4.7 ps, and the skew under mismatch (sigma
+  2.06 ps, mean + 3 sigma 9.3 ps against 4.5 ps) is missed. Both need a slave whose launch
+  both edges share.
+- The charge drawn from vref per transition (own, 10 fC) is 14 to 17 fC on the extracted
+  slice.
 - The hv gate-drain and drain-source start-up rows are missed by 8 mV at fast_hot.
-- The rows run with the extracted core and DAC slice, but the bias and decoupling
-  capacitor stay schematics, so signoff words every row "on the schematic".
+- The rows run with the extracted core and DAC slice, but the bias, the driver supply and
+  the decoupling capacitor stay schematics, so signoff words every row "on the schematic".
+- The crossings of ``doc/crossings.rst`` are of the previous revision; of this revision only
+  the DAC slice at the two passive crossings and the start-up runs of ``make nodesets`` were
+  run.
 - The noise is a ``.noise`` estimate at a parked DAC state. ngspice has no periodic noise
   analysis and its devices are silent in transient. The folded wideband noise enters the
   model's ``sndr_noise_db`` the same way.
-- The standby mode and the programmable reference level are not built. The DAC bench
-  already runs at the 0.9 V level.
+- The standby mode and the programmable reference level are not built. The DAC benches
+  already run at the 0.9 V level.

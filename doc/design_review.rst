@@ -227,7 +227,7 @@ of this project that covers each case.
      - high
      - Partly fixed. Every PMOS on the two edge paths is four separate devices, the slave
        and driver devices are wider, and the switch NMOS is set on the extracted string
-       slice. The sigma fell to 1.93 ps (30 samples, mean + 3 sigma 8.9 ps, still missed,
+       slice. The sigma fell to 2.06 ps (30 samples, mean + 3 sigma 9.3 ps, still missed,
        ``signoff/pending``), and the schematic still reads 5 to 17 ps above the extracted
        slice, from the wiring on ``s1``, ``rclkn``, ``mr`` and ``d2``.
      - Own row ``skew_mismatch`` of the short ``skew`` bench (30 samples, 3 sigma within

@@ -214,7 +214,8 @@ DAC
   wider slave and driver devices took it to 2.06 ps on the lumped resistor (3 sigma
   6.19 ps about the mean), 2.25 ps on the extracted string slice with a 2 um switch NMOS,
   and 1.93 ps with 1.7 um (30 samples, typical, mean +3.2 ps, so mean + 3 sigma is
-  8.9 ps). The single-ended launch sets a floor near 2 ps, as the review found.
+  8.9 ps; 2.06 ps and 9.3 ps at the later 50 ps step). The single-ended launch sets a
+  floor near 2 ps, as the review found.
 
 Benches
 -------
@@ -248,6 +249,11 @@ Benches
   skew samples passed their time-outs (10 and 3 minutes), since the three sign-offs run
   side by side and a run then gets about a third of a core. Every time-out is now about
   three times a run's CPU time or more.
+- The DAC benches' skew depended on the largest time step by more than a ps: at the 0.9 V
+  level, typical, extracted, the skew bench read -4.07 ps at 20 ps, -2.76 at 50 ps, -3.32
+  at 10 ps and -3.23 at 5 ps. The figures before this note were taken at 20 ps and carry
+  about 0.8 ps of numerical error. The DAC benches now take 50 ps (about 0.5 ps of error),
+  and the whole-circuit ``switching`` deck, which judges no skew, 100 ps.
 - The 10 us ramp at ss with bcs passives stopped at the hold release with 'timestep too
   small' on a 50 ns step limit. A 20 ns limit runs it.
 - ``signoff sim`` exits non-zero when a row is missed, which stopped ``make nodesets``

@@ -50,64 +50,71 @@ does not judge.
 
 | Row | Kind | Limit | typical | slow_cold | fast_hot | Status (signoff) |
 |---|---|---|---|---|---|---|
-| `function_typical` (switching.vref_error_mv) | locked | >= -10 and <= 10 mV | 0.01596 | - | - | met on the schematic |
-| `function` (switching.vref_error_mv) | locked | >= -10 and <= 10 mV | 0.01596 | 0.02651 | 0.004439 | met on the schematic |
-| `ref_error` (switching.ref_error_rms_mv) | locked | <= 0.5 mV | 0.349 | 0.3989 | 0.3093 | met on the schematic |
-| `peak_deviation` (switching.peak_dev_mv) | locked | <= 15 mV | 0.6512 | 0.5885 | 0.7315 | met on the schematic |
-| `supply_current` (switching.idd_ua) | locked | <= 400 uA | 259.6 | - | - | met on the schematic |
-| `offset` (offset.offset_mv) | locked | >= -10 and <= 10 mV | -6.901, 7.113 | - | - | met on the schematic |
+| `function_typical` (switching.vref_error_mv) | locked | >= -10 and <= 10 mV | 0.01778 | - | - | met on the schematic |
+| `function` (switching.vref_error_mv) | locked | >= -10 and <= 10 mV | 0.01778 | 0.02787 | 0.006863 | met on the schematic |
+| `ref_error` (switching.ref_error_rms_mv) | locked | <= 0.5 mV | 0.2253 | 0.2837 | 0.3946 | met on the schematic |
+| `peak_deviation` (switching.peak_dev_mv) | locked | <= 15 mV | 0.1403 | 0.1216 | 0.1687 | met on the schematic |
+| `supply_current` (switching.idd_ua) | locked | <= 400 uA | 273.1 | - | - | met on the schematic |
+| `offset` (offset.offset_mv) | locked | >= -10 and <= 10 mV | -6.035, 6.778 | - | - | met on the schematic |
 | `psrr_dc` (psrr.psrr_dc_db) | locked | >= 50 dB | 114.6 | 104.1 | 131.8 | met on the schematic |
-| `psrr_200k` (psrr.psrr_200k_db) | locked | >= 40 dB | 61.5 | 54.93 | 63.65 | met on the schematic |
-| `pm_bfvf` (loop.pm_bfvf_deg) | locked | >= 45 deg | 66.34, 63.11 | 74.51, 70.54 | 58.77, 56.17 | met on the schematic |
-| `pm_ea` (loop.pm_ea_deg) | locked | >= 45 deg | 85.9, 86.99 | 83.3, 85.3 | 86.67, 87.32 | met on the schematic |
-| `settle` (startup.settle_us) | locked | <= 10 us | 0.9876 | 1.407 | 0.7055 | met on the schematic |
-| `ramp_start` (ramp.vref_error_pct) | locked | <= 1 % | 0.001328 | 0.002175 | 0.0003861 | met on the schematic |
+| `psrr_200k` (psrr.psrr_200k_db) | locked | >= 40 dB | 61.49 | 54.91 | 63.64 | met on the schematic |
+| `pm_bfvf` (loop.pm_bfvf_deg) | locked | >= 45 deg | 66.06, 62.88 | 74.23, 70.35 | 58.47, 55.92 | met on the schematic |
+| `pm_ea` (loop.pm_ea_deg) | locked | >= 45 deg | 86.04, 87.09 | 83.52, 85.43 | 86.76, 87.39 | met on the schematic |
+| `settle` (startup.settle_us) | locked | <= 10 us | 0.9914 | 1.412 | 0.7092 | met on the schematic |
+| `ramp_start` (ramp.vref_error_pct) | locked | <= 1 % | 0.001327 | 0.002175 | 0.0003855 | met on the schematic |
 | `noise` (noise.noise_uv) | locked | <= 40 uV (stretch) | 20.5 | - | - | met on the schematic (stretch) |
-| `model_agreement` (model.agreement_pct) | locked | <= 20 % | 9.398 | 12.72 | 5.218 | met on the schematic |
-| `sndr` (model.sndr_db) | locked | >= 78 dB (stretch) | 78.52 | 78.14 | 77.99 | missed on the schematic (stretch) |
+| `model_agreement` (model.agreement_pct) | locked | <= 20 % | 0.9198 | 0.002399 | 9.815 | met on the schematic |
+| `sndr` (model.sndr_db) | locked | >= 78 dB (stretch) | 78.69 | 78.83 | 78.24 | met on the schematic (stretch) |
 | `startup_peak` (startup.vref_peak_v) | own | <= 1.32 V | 1.2 | 1.2 | 1.2 | met on the schematic |
 | `ramp_peak` (ramp.vref_peak_v) | own | <= 1.32 V | 1.201 (worst of 3) | 1.201 (worst of 3) | 1.202 (worst of 3) | met on the schematic |
-| `off_ua` (startup.off_ua) | own | <= 0.1 uA | 0.04902 | 0.004147 | 0.08409 | met on the schematic |
-| `startup_gate_stress` (startup.hv_vgs_max_v) | own | <= 3.3 V | 2.579 | 2.503 | 2.235 | met on the schematic |
+| `off_ua` (startup.off_ua) | own | <= 0.1 uA | 0.04932 | 0.004215 | 0.08489 | met on the schematic |
+| `startup_gate_stress` (startup.hv_vgs_max_v) | own | <= 3.3 V | 2.579 | 2.503 | 2.244 | met on the schematic |
 | `ramp_gate_stress` (ramp.hv_vgs_max_v) | own | <= 3.3 V | 2.897 (worst of 3) | 2.497 (worst of 3) | 2.914 (worst of 3) | met on the schematic |
 | `startup_hv_gate_drain` (startup.hv_vgd_max_v) | own | <= 3.6 V | 3.011 | 2.546 | 3.608 | missed on the schematic |
-| `startup_hv_drain_source` (startup.hv_vds_max_v) | own | <= 3.6 V | 3.031 | 2.558 | 3.609 | missed on the schematic |
-| `startup_lv_gate_source` (startup.lv_vgs_max_v) | own | <= 1.65 V | 1.292 | 1.29 | 1.427 | met on the schematic |
-| `startup_lv_gate_drain` (startup.lv_vgd_max_v) | own | <= 1.65 V | 1.292 | 1.289 | 1.427 | met on the schematic |
-| `startup_lv_drain_source` (startup.lv_vds_max_v) | own | <= 1.65 V | 1.38 | 1.398 | 1.448 | met on the schematic |
-| `startup_junction` (startup.junction_fwd_max_v) | own | <= 0.3 V | 0.2412 | 0.288 | 0.1375 | met on the schematic |
+| `startup_hv_drain_source` (startup.hv_vds_max_v) | own | <= 3.6 V | 3.03 | 2.557 | 3.609 | missed on the schematic |
+| `startup_lv_gate_source` (startup.lv_vgs_max_v) | own | <= 1.65 V | 1.319 | 1.274 | 1.448 | met on the schematic |
+| `startup_lv_gate_drain` (startup.lv_vgd_max_v) | own | <= 1.65 V | 1.319 | 1.274 | 1.448 | met on the schematic |
+| `startup_lv_drain_source` (startup.lv_vds_max_v) | own | <= 1.65 V | 1.358 | 1.276 | 1.449 | met on the schematic |
+| `startup_junction` (startup.junction_fwd_max_v) | own | <= 0.3 V | 0.2389 | 0.2648 | 0.1415 | met on the schematic |
 | `ramp_hv_gate_drain` (ramp.hv_vgd_max_v) | own | <= 3.6 V | 2.897 (worst of 3) | 2.5 (worst of 3) | 3.502 (worst of 3) | met on the schematic |
 | `ramp_hv_drain_source` (ramp.hv_vds_max_v) | own | <= 3.6 V | 3 (worst of 3) | 2.542 (worst of 3) | 3.502 (worst of 3) | met on the schematic |
-| `ramp_lv_gate_source` (ramp.lv_vgs_max_v) | own | <= 1.65 V | 1.29 (worst of 3) | 1.29 (worst of 3) | 1.362 (worst of 3) | met on the schematic |
-| `ramp_lv_gate_drain` (ramp.lv_vgd_max_v) | own | <= 1.65 V | 1.29 (worst of 3) | 1.289 (worst of 3) | 1.356 (worst of 3) | met on the schematic |
-| `ramp_lv_drain_source` (ramp.lv_vds_max_v) | own | <= 1.65 V | 1.354 (worst of 3) | 1.372 (worst of 3) | 1.363 (worst of 3) | met on the schematic |
-| `ramp_junction` (ramp.junction_fwd_max_v) | own | <= 0.3 V | 0.216 (worst of 3) | 0.2067 (worst of 3) | 0.1173 (worst of 3) | met on the schematic |
+| `ramp_lv_gate_source` (ramp.lv_vgs_max_v) | own | <= 1.65 V | 1.311 (worst of 3) | 1.35 (worst of 3) | 1.361 (worst of 3) | met on the schematic |
+| `ramp_lv_gate_drain` (ramp.lv_vgd_max_v) | own | <= 1.65 V | 1.31 (worst of 3) | 1.317 (worst of 3) | 1.356 (worst of 3) | met on the schematic |
+| `ramp_lv_drain_source` (ramp.lv_vds_max_v) | own | <= 1.65 V | 1.311 (worst of 3) | 1.35 (worst of 3) | 1.373 (worst of 3) | met on the schematic |
+| `ramp_junction` (ramp.junction_fwd_max_v) | own | <= 0.3 V | 0.2137 (worst of 3) | 0.207 (worst of 3) | 0.0956 (worst of 3) | met on the schematic |
+| `reference_part` (switching.ref_error_spill_removed_mv) | own | <= 0.25 mV | 0.05393 | 0.08052 | 0.06217 | met on the schematic |
 
 The drawn DAC slice alone is signed off by `signoff run signoff/dac.toml` (table written
 by `python3 doc/results.py build/signoff/dac` from that run of this revision):
 
 | Row | Kind | Limit | typical | slow_cold | fast_hot | Status (signoff) |
 |---|---|---|---|---|---|---|
-| `ref_error` (dac.ref_error_rms_mv) | locked | <= 0.5 mV | 0.3644 | 0.3902 | 0.3403 | met |
-| `skew` (dac.rise_minus_fall_ps) | own | >= -1.5 and <= 1.5 ps | 0.9357 | 2.907 | -5.113 | missed |
-| `skew_low_level` (dac.rise_minus_fall_ps) | own | >= -1.5 and <= 1.5 ps | -8.487 | -17.24 | -11.38 | missed |
+| `ref_error` (dac.ref_error_rms_mv) | locked | <= 0.5 mV | 0.2261 | 0.2967 | 0.4332 | met |
+| `skew` (dac.rise_minus_fall_ps) | own | >= -1.5 and <= 1.5 ps | 3.599 | 3.795 | 0.4633 | missed |
+| `skew_low_level` (skew.rise_minus_fall_ps) | own | >= -1.5 and <= 1.5 ps | -2.763 | -6.216 | -3.455 | missed |
+| `edge_charge` (dac.edge_charge_fc) | own | <= 10 fC | 14.79 | 14.23 | 16.51 | missed |
+| `skew_mismatch` (skew.rise_minus_fall_ps) | own | >= -4.5 and <= 4.5 ps | -3.027, 9.329 | - | - | missed |
 
 That run ended SIGNOFF OPEN: KLayout DRC with no violation, an LVS match, and `ref_error`
-of 0.34 to 0.39 mV on the extracted slice at every corner. Its own skew rows are missed at
-every corner and stay in `signoff/pending`. The drawn core alone is signed off by `signoff
+of 0.23 to 0.43 mV on the extracted slice at every corner, with the DAC resistor and the
+leg as strings of 14.5 um units so that the simulation sees the strips' distributed RC.
+Its own rows for the skew at both levels, the skew under mismatch (3 sigma over 30
+samples) and the charge drawn from vref per transition are missed and stay in
+`signoff/pending` with their best figures. The drawn core alone is signed off by `signoff
 run signoff/core.toml`, which ended SIGNOFF PASS in this revision: DRC with no violation,
-an LVS match, `pm_bfvf` of 56.2 to 74.5 deg on the extracted core at every corner and
+an LVS match, `pm_bfvf` of 55.9 to 74.2 deg on the extracted core at every corner and
 load, and the planted layout fault caught by LVS.
 
 In the whole circuit every locked row is met with the core and DAC slice extracted. The
-model agrees with the transistors within 5.2 to 12.7%. The stretch SNDR row, the mean of
-eight seeded records, is met at typical and slow_cold (78.52 and 78.14 dB) and missed by
-0.01 dB at fast_hot, where the ideal modulator alone reaches 78.50 dB; with the reference's
-folded wideband noise the model gives 77.2 to 77.7 dB. With `en` low Rovref draws 0.05 uA
-at typical. The hv gate-drain and drain-source start-up rows are missed by 8 mV at
-fast_hot. The two planted circuit faults (a decap bank cut to 4 of 16 units, an open
-start-up injector) are caught by `pm_bfvf` and `ramp_start`. Open items stand in
-`signoff/pending` with their reasons.
+model agrees with the transistors within 0.002 to 9.8%. The stretch SNDR row, the mean of
+eight seeded records, is met at every corner (78.24 to 78.83 dB, where the ideal modulator
+alone reaches 78.50 dB); with the reference's folded wideband noise the model gives 77.0
+to 77.9 dB. The own row on the per-cycle error with the linear spill also removed
+(`reference_part`, 0.25 mV) reads 0.05 to 0.08 mV. With `en` low Rovref draws 0.05 uA at
+typical. The hv gate-drain and drain-source start-up rows are missed by 8 mV at fast_hot.
+The two planted circuit faults (a decap bank cut to 4 of 16 units, an open start-up
+injector) are caught by `pm_bfvf` and `ramp_start`. Open items stand in `signoff/pending`
+with their reasons.
 
 Getting started
 ---------------
