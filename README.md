@@ -186,14 +186,16 @@ Layout of the tree
 Run time
 --------
 
-With the extracted core and DAC slice, one 240-cycle `switching` run takes about 20 minutes
-of CPU (read with `ps` during a sign-off run; 15 minutes with the schematic DAC slice). The
-`model` bench repeats that run at each corner after its block runs, so it takes about
-21 minutes a corner. The `dac` bench takes about 4 minutes a run and the other benches 10 s
-to 3 minutes each. A whole `signoff run signoff/rovref.toml` took 164 minutes of CPU in
-the clean-clone run below, so a machine with 2 cores needs well over an hour. `.ci/run`
-took 30 min 30 s on 8 cores on a clean clone of the revision before this paragraph, with an
-empty HOME, running the three sign-offs one after another. It now runs them side by side.
+With the extracted core and DAC slice, one 240-cycle `switching` run takes about 10 minutes
+of CPU at its 100 ps step (26 minutes at the former 20 ps, timed with `time` on one run).
+The `model` bench repeats that run at each corner after its block runs, which take about 3
+minutes more. A `dac` run takes about 5 minutes, a `skew` sample about 1 minute, and the
+other benches 10 s to 3 minutes each. `.ci/run` took 25 min 41 s on 8 cores and 143 minutes
+of CPU (user and system) on a clean clone of the revision before this paragraph, with an
+empty HOME, so a machine with 2 cores needs about 75 minutes. The three sign-offs run side
+by side, the two block sign-offs at a lower priority: at one priority the same run took
+34 min 24 s and 161 minutes of CPU, since the model's runs start only once every deck run
+has started and then waited for cores.
 
 The largest time step of `switching` is 100 ps. Against the 20 ps of the earlier
 revisions, the per-cycle error at typical moved from 0.228 to 0.225 mV, the peak deviation
