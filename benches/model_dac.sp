@@ -36,9 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vvg) i(vref_src)
-* Largest step 50 ps: the skew bench at the 0.9 V level reads -2.76 ps with it, -4.07 at 20 ps,
-* -3.32 at 10 ps and -3.23 at 5 ps, so it is within 0.5 ps of the converged skew at a quarter
-* of the time that 10 ps takes
+* Largest step 50 ps, as in benches/dac.sp, which gives the reason
 tran 5p $STOP 0 50p
 let idac = i(vvg)
 let iref = -i(vref_src)

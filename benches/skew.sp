@@ -10,10 +10,8 @@ Rovref DAC slice skew: 8 warm-up and 32 measured cycles of a PRBS9 bitstream, re
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vref) v(vref_src) v(vg) i(vvg) i(vdd) i(vdig) i(vref_pin)
-* Largest step 50 ps: the skew bench at the 0.9 V level reads -2.76 ps with it, -4.07 at 20 ps,
-* -3.32 at 10 ps and -3.23 at 5 ps, so it is within 0.5 ps of the converged skew at a quarter
-* of the time that 10 ps takes
+save v(clk) v(vref) v(vref_src) v(vg) i(vvg) i(vdd) i(vdig)
+* Largest step 50 ps, as in benches/dac.sp, which gives the reason
 tran 5p 1015n 0 50p
 let idac = i(vvg)
 let idd = -i(vdd)

@@ -73,7 +73,8 @@ XMd2pd d2 s1 vdrv vdrv sg13_lv_pmos w=1.13u l=0.13u
 
 * SWITCH
 * The PMOS pair sets the on-resistance with vref; the NMOS width trims the fall against the
-* rise: 1.7 um puts the extracted slice at +3.8 ps at 1.2 V and -3.4 ps at 0.9 V, typical.
+* rise: 1.7 um puts the extracted slice at +3.6 ps at 1.2 V and -2.8 ps at 0.9 V, typical
+* (sign-off run, 50 ps step), so that the two levels miss by about the same.
 XMswn sw d2 vss vss sg13_lv_nmos w=1.7u l=0.13u ng=2
 XMswpa sw d2 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=2
 XMswpb sw d2 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=2
