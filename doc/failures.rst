@@ -254,6 +254,10 @@ Benches
   at 10 ps and -3.23 at 5 ps. The figures before this note were taken at 20 ps and carry
   about 0.8 ps of numerical error. The DAC benches now take 50 ps (about 0.5 ps of error),
   and the whole-circuit ``switching`` deck, which judges no skew, 100 ps.
+- A skew bench of 4 warm-up and 24 measured cycles read -1.42 ps at the 0.9 V level,
+  typical, against -4.07 ps with 32 cycles and -3.45 ps from the ``dac`` bench's 200 (20 ps
+  step), since the skew of a short record depends on which edges it holds. Not kept; the
+  bench keeps 32 cycles.
 - The 10 us ramp at ss with bcs passives stopped at the hold release with 'timestep too
   small' on a 50 ns step limit. A 20 ns limit runs it.
 - ``signoff sim`` exits non-zero when a row is missed, which stopped ``make nodesets``
