@@ -129,7 +129,7 @@ Main figures
      - 104 / 55
      - 132 / 64
      - 50 / 40
-   * - BFVF loop, unity gain (MHz) and margin, no load / full load
+   * - BFVF loop, error-amplifier loop open for AC (closed at DC), unity gain (MHz) and margin, no load / full load
      - 14.8, 66 deg / 16.6, 63 deg
      - 9.7, 74 deg / 11.4, 70 deg
      - 20.7, 58 deg / 22.4, 56 deg
@@ -149,32 +149,32 @@ Main figures
      - 0.002
      - 0.0004
      - 1
-   * - Largest vref, start-up / supply ramps of 1, 10 and 100 us (V)
+   * - Largest vref, start-up (3) / supply ramps of 1, 10 and 100 us, vdig settled before the ramp (V)
      - 1.200 / 1.201
      - 1.200 / 1.201
      - 1.200 / 1.202
      - 1.32
-   * - Largest hv gate-source voltage, start-up / ramps (V)
+   * - Largest hv gate-source voltage, start-up (3) / ramps, vdig settled before the ramp (V)
      - 2.58 / 2.90
      - 2.50 / 2.50
      - 2.24 / 2.91
      - 3.3
-   * - Largest hv gate-drain voltage, start-up / ramps (V)
+   * - Largest hv gate-drain voltage, start-up (3) / ramps, vdig settled before the ramp (V)
      - 3.011 / 2.897
      - 2.546 / 2.500
      - 3.608 (2) / 3.502
      - 3.6
-   * - Largest hv drain-source voltage, start-up / ramps (V)
+   * - Largest hv drain-source voltage, start-up (3) / ramps, vdig settled before the ramp (V)
      - 3.030 / 3.000
      - 2.557 / 2.542
      - 3.609 (2) / 3.502
      - 3.6
-   * - Largest lv voltage, any pair of terminals, start-up / ramps (V)
+   * - Largest lv voltage, any pair of terminals, start-up (3) / ramps, vdig settled before the ramp (V)
      - 1.36 / 1.31
      - 1.28 / 1.35
      - 1.45 / 1.37
      - 1.65
-   * - Largest forward junction voltage, start-up / ramps (V)
+   * - Largest forward junction voltage, start-up (3) / ramps, vdig settled before the ramp (V)
      - 0.24 / 0.21
      - 0.26 / 0.21
      - 0.14 / 0.10
@@ -195,6 +195,20 @@ current at typical only. The vdig current has no limit and is printed beside it
 
 (2) Missed. Nodes parked at vdd or vss while Rovref is off are kicked past the rail for a
 moment when ``en`` rises or falls (``signoff/pending``).
+
+(3) With vdd and vdig up before ``en`` rises. While vdig powers up with ``en`` low, XPst
+and XPsw of the bias's start-up branch exceed the own 1.65 V lv limit at ff and 105 C,
+which fails (``signoff/pending``); no bench of this project powers vdig up.
+
+The ramps raise vdd alone, with vdig settled before the ramp, as the port table requires
+(README, Ports). With vdig rising together with vdd the reference overshoots past the own
+``ramp_peak`` limit of 1.32 V, which fails; no bench of this project runs that case.
+
+The BFVF loop is broken at ``fb`` with the error-amplifier loop closed at DC only (design
+review, case 4). With that loop closed, as in use, the gain at ``fb`` crosses 0 dB twice,
+and the upper, inner crossing has less margin than the BFVF row gives. The impedance fit
+of the per-cycle model, taken with both loops closed, gives the damping in use: its least
+damped pole pair has a Q of 1.22 at typical and 1.52 at fast_hot (section Per-cycle model).
 
 The stress figures cover every MOS of the top. Source and drain are taken by potential at
 each instant, since the extraction names either diffusion of a device as its source.
@@ -647,7 +661,7 @@ right, joined by metal3 buses above them). The input pair is drawn as two rows o
 cross marks the common centroid of XM1 and XM2. RE and its eight replica resistors, each
 two 71 um strips, are one array of 1 um wide rppd strips with a dummy at each end.
 ``signoff run signoff/core.toml`` of this revision reports no DRC violation, an LVS match and
-``pm_bfvf`` of 56.3 to 74.5 deg on the extracted core.
+``pm_bfvf`` of 56.3 to 74.5 deg on the extracted core (error-amplifier loop open for AC).
 
 .. image:: layout_dac.png
 
@@ -676,8 +690,9 @@ bench, extracted core and DAC).
 
 .. image:: loop.png
 
-Loop gain and phase of the BFVF and error-amplifier loops at typical, at no load and full
-load (loop bench, extracted core and DAC).
+Loop gain and phase of the BFVF loop (error-amplifier loop open for AC) and of the
+error-amplifier loop at typical, at no load and full load (loop bench, extracted core and
+DAC).
 
 .. image:: psrr.png
 
@@ -699,8 +714,8 @@ load (startup bench, extracted core and DAC).
 
 .. image:: ramp.png
 
-vref during the 1 us and the 100 us supply ramp with ``en`` high and the DAC parked with
-``bit`` low (ramp bench, extracted core and DAC).
+vref during the 1 us and the 100 us supply ramp with ``en`` high, vdig settled before the
+ramp and the DAC parked with ``bit`` low (ramp bench, extracted core and DAC).
 
 The plots are written by ``doc/plots.py`` from the sign-off run's folders (``make
 plots``), and the spectrum by ``make long-record``.
@@ -715,6 +730,8 @@ Not covered yet
 - The charge drawn from vref per transition (own, 10 fC) is 14 to 17 fC on the extracted
   slice.
 - The hv gate-drain and drain-source start-up rows are missed by 8 mV at fast_hot.
+- While vdig powers up with ``en`` low, XPst and XPsw of the bias's start-up branch exceed
+  the own 1.65 V lv limit at ff and 105 C. No bench runs vdig's power-up.
 - The rows run with the extracted core and DAC slice, but the bias, the driver supply and
   the decoupling capacitor stay schematics, so signoff words every row "on the schematic".
 - The crossings of ``doc/crossings.rst`` are of the previous revision; of this revision only

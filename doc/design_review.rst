@@ -7,7 +7,8 @@ circuits were drawn. A second review of the plan added cases 9 and 10, and a rev
 first cut, by simulation of the landed design, added cases 11 to 13. A review of the drawn
 core and the model added cases 14 to 17, and a review of the amended plan cases 18 to 23,
 of which 18, 20 and 22 belong to the standby and level modes that are not built yet. A
-review of the drawn DAC slice added cases 24 to 29. The last column names the run or test
+review of the drawn DAC slice added cases 24 to 29, and a review of the datasheet, by
+simulation outside the project's benches, case 30. The last column names the run or test
 of this project that covers each case.
 
 .. list-table::
@@ -248,3 +249,9 @@ of this project that covers each case.
        instant.
      - ``tests/test_modelbench.py`` (a charge drawn 1.5 ns before the switching instant
        counts to its transition, both orders); ``model`` prints the edge charges.
+   * - 30
+     - vdig powering up with ``en`` low forms the channel of XPst and pulls ``stp`` below
+       vss, so XPst and XPsw pass the 1.65 V lv limit at ff, 105 C.
+     - medium
+     - None yet (``signoff/pending``).
+     - None: no bench powers vdig up.

@@ -7,6 +7,9 @@ import tomllib
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 
+# Conditions of a figure that its bench sets and its row's name does not give
+CONDITIONS = {"pm_bfvf": "error-amplifier loop open for AC, closed at DC"}
+
 
 def rows(config):
     with open(config, "rb") as handle:
@@ -61,7 +64,8 @@ def main():
             else:
                 cells.append("not run" if judged else "-")
         words = status.get(row.get("about", ""), "no bench yet")
-        print(f"| `{row['name']}` ({row['figure']}) | {kind} | {limit(row)} | " + " | ".join(cells) + f" | {words} |")
+        figure = "; ".join([row["figure"]] + ([CONDITIONS[row["name"]]] if row["name"] in CONDITIONS else []))
+        print(f"| `{row['name']}` ({figure}) | {kind} | {limit(row)} | " + " | ".join(cells) + f" | {words} |")
 
 
 if __name__ == "__main__":

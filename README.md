@@ -58,7 +58,7 @@ does not judge.
 | `offset` (offset.offset_mv) | locked | >= -10 and <= 10 mV | -6.035, 6.778 | - | - | met on the schematic |
 | `psrr_dc` (psrr.psrr_dc_db) | locked | >= 50 dB | 114.6 | 104.1 | 131.8 | met on the schematic |
 | `psrr_200k` (psrr.psrr_200k_db) | locked | >= 40 dB | 61.49 | 54.91 | 63.64 | met on the schematic |
-| `pm_bfvf` (loop.pm_bfvf_deg) | locked | >= 45 deg | 66.06, 62.88 | 74.23, 70.35 | 58.47, 55.92 | met on the schematic |
+| `pm_bfvf` (loop.pm_bfvf_deg; error-amplifier loop open for AC, closed at DC) | locked | >= 45 deg | 66.06, 62.88 | 74.23, 70.35 | 58.47, 55.92 | met on the schematic |
 | `pm_ea` (loop.pm_ea_deg) | locked | >= 45 deg | 86.04, 87.09 | 83.52, 85.43 | 86.76, 87.39 | met on the schematic |
 | `settle` (startup.settle_us) | locked | <= 10 us | 0.9914 | 1.412 | 0.7092 | met on the schematic |
 | `ramp_start` (ramp.vref_error_pct) | locked | <= 1 % | 0.001327 | 0.002175 | 0.0003855 | met on the schematic |
@@ -103,7 +103,7 @@ samples) and the charge drawn from vref per transition are missed and stay in
 `signoff/pending` with their best figures. The drawn core alone is signed off by `signoff
 run signoff/core.toml`, which ended SIGNOFF PASS in this revision: DRC with no violation,
 an LVS match, `pm_bfvf` of 55.9 to 74.2 deg on the extracted core at every corner and
-load, and the planted layout fault caught by LVS.
+load (error-amplifier loop open for AC), and the planted layout fault caught by LVS.
 
 In the whole circuit every locked row is met with the core and DAC slice extracted. The
 model agrees with the transistors within 0.002 to 9.8%. The stretch SNDR row, the mean of
@@ -161,7 +161,7 @@ Ports
 |---|---|---|---|
 | `vdd` | supply | 2.5 to 3.6 V | Main supply of every sg13_hv device |
 | `vss` | ground | 0 V | Substrate and ground |
-| `vdig` | supply | 1.08 to 1.32 V | DAC clock buffers and master latch, level shifter input. Present whenever vdd is |
+| `vdig` | supply | 1.08 to 1.32 V | DAC clock buffers and master latch, level shifter input. Settled before vdd starts to rise, and present whenever vdd is |
 | `en` | input | vdig CMOS | High turns Rovref on |
 | `vbg` | input | 1.2 V | Bandgap voltage, from a 10 kohm source |
 | `vref` | output | 1.2 V | Reference, decap, and supply of the DAC's switches and leg |
