@@ -661,7 +661,7 @@ right, joined by metal3 buses above them). The input pair is drawn as two rows o
 cross marks the common centroid of XM1 and XM2. RE and its eight replica resistors, each
 two 71 um strips, are one array of 1 um wide rppd strips with a dummy at each end.
 ``signoff run signoff/core.toml`` of this revision reports no DRC violation, an LVS match and
-``pm_bfvf`` of 56.3 to 74.5 deg on the extracted core (error-amplifier loop open for AC).
+``pm_bfvf`` of 55.9 to 74.2 deg on the extracted core (error-amplifier loop open for AC).
 
 .. image:: layout_dac.png
 

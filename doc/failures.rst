@@ -249,6 +249,13 @@ Benches
   skew samples passed their time-outs (10 and 3 minutes), since the three sign-offs run
   side by side and a run then gets about a third of a core. Every time-out is now about
   three times a run's CPU time or more.
+- In a clean-clone CI run the core sign-off failed: both ``loop`` runs at fast_hot had not
+  finished after their 15 minutes, where one takes 2.6 minutes of CPU alone (``signoff sim
+  signoff/core.toml loop --corner fast_hot``). The block sign-offs run at a lower priority
+  than the whole circuit's, and while its runs fill every core a run of theirs gets about a
+  tenth of one (the core's ``loop`` at typical took 168 s there and 16 s in the whole
+  circuit's sign-off). The block benches' time-outs are now about twenty times a run's CPU
+  time or more.
 - The DAC benches' skew depended on the largest time step by more than a ps: at the 0.9 V
   level, typical, extracted, the skew bench read -4.07 ps at 20 ps, -2.76 at 50 ps, -3.32
   at 10 ps and -3.23 at 5 ps. The figures before this note were taken at 20 ps and carry
