@@ -190,10 +190,12 @@ With the extracted core and DAC slice, one 240-cycle `switching` run takes about
 of CPU at its 100 ps step (26 minutes at the former 20 ps, timed with `time` on one run).
 The `model` bench repeats that run at each corner after its block runs, which take about 3
 minutes more. A `dac` run takes about 5 minutes, a `skew` sample about 1 minute, and the
-other benches 10 s to 3 minutes each. `.ci/run` took 22 min 28 s on 8 cores and 117 minutes
+other benches 10 s to 3 minutes each. `.ci/run` took 30 min 45 s on 8 cores and 174 minutes
 of CPU (user and system) on a clean clone of the revision before this paragraph, with an
-empty HOME, so a machine with 2 cores needs about an hour; an earlier clean-clone run of
-the same benches took 25 min 41 s and 143 minutes of CPU. The three sign-offs run side by
+empty HOME, 45 s over the 30 minutes planned for 8 cores, so a machine with 2 cores needs
+about an hour and a half (an estimate from the CPU time, not run). Earlier clean-clone runs
+of the same benches took 22 min 28 s with 117 minutes of CPU and 25 min 41 s with 143, so
+the machine moves the figures by up to half. The three sign-offs run side by
 side, the two block sign-offs at a lower priority: at one priority the same run took
 34 min 24 s and 161 minutes of CPU, since the model's runs start only once every deck run
 has started and then waited for cores.
