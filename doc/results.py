@@ -64,7 +64,7 @@ def main():
             else:
                 cells.append("not run" if judged else "-")
         words = status.get(row.get("about", ""), "no bench yet")
-        figure = "; ".join([row["figure"]] + ([CONDITIONS[row["name"]]] if row["name"] in CONDITIONS else []))
+        figure = row["figure"] + (f"; {CONDITIONS[row['name']]}" if row["name"] in CONDITIONS else "")
         print(f"| `{row['name']}` ({figure}) | {kind} | {limit(row)} | " + " | ".join(cells) + f" | {words} |")
 
 
