@@ -56,6 +56,10 @@ Bias
   above a pull-up whose gate sits at vss moved nothing, because the long channel still
   formed at the switching instant. Fixed with the long device on vdig, gate at vss and
   channel always formed, and the small switch between it and ``st``.
+- Seen in a run outside the project's benches: while vdig powers up with ``en`` low, the
+  channel of XPst forms and pulls ``stp`` below vss, so XPst and XPsw pass the own 1.65 V
+  lv limit at ff, 105 C. The cause is the same channel charge as the ``st`` kick above,
+  now drawn as vdig rises. Not fixed; no bench powers vdig up (``signoff/pending``).
 - The level-shifter pull-down drains ``dna`` and ``dnb`` float while their NMOS turns off,
   and the falling gate kicked ``dna`` to -0.32 V. Fixed with 37 fF of MIM on each.
 - Swapping the inputs of the power-down NAND, tried against the 1.45 V across
@@ -297,6 +301,9 @@ Whole circuit
   Mp could charge, so Mc never conducted until vref passed the bandgap voltage. Fixed in
   ``rovref_ota`` by parking its mirror with ``pd_p`` and soft-starting it with 2.5 pF to
   vdd. The ramp peak is now 1.201 to 1.202 V at every corner.
+- Seen in a run outside the project's benches: with vdig rising together with vdd, vref
+  overshoots past the own ``ramp_peak`` limit. Not fixed in the circuit: the port table
+  requires vdig settled before vdd rises, as the ramp bench has it.
 - The untrimmed offset came out at 10.4 mV (3 sigma about the mean of 50 samples, sigma
   3.46 mV) against the 10 mV limit, with 40 um2 input devices and mirror. The input pair,
   the mirror load and the second stage were doubled in width (80 um2 devices), and the
