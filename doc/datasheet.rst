@@ -624,7 +624,7 @@ schematic and single-record SNDR, and were not repeated.
    * - Figure
      - Design
      - Decap fault
-   * - Largest |Z| (ohm), at (MHz)
+   * - Largest \|Z\| (ohm), at (MHz)
      - 112.9, 17.8
      - 530.2, 44.7
    * - Least damped closed-loop pole pair (MHz, Q)
